@@ -1,0 +1,1 @@
+"""bunting-biquad measurement and bench code."""

@@ -1,0 +1,89 @@
+"""Run ngspice decks for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_env():
+    """Return the header, netlist and run folder that signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing file {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def corner_vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise SimulationError("SIGNOFF_VDD unset")
+    return float(value)
+
+
+def corner_temp():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise SimulationError("SIGNOFF_TEMP unset")
+    return float(value)
+
+
+_ERROR = re.compile(r"^(error\b|.*timestep too small|.*simulation\(s\) aborted|.*could not find)", re.I)
+
+
+def run(deck_text, folder, name, timeout=900):
+    """Write a deck, run ngspice in batch mode on one thread and return its log text."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    print(f"running ngspice on {deck.name}", flush=True)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout,
+        )
+    except FileNotFoundError as exc:
+        raise SimulationError("ngspice not found") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{deck.name} timed out after {timeout} s") from exc
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
+    bad = [line for line in text.splitlines() if _ERROR.match(line.strip())]
+    if bad:
+        raise SimulationError(f"ngspice reported errors on {deck.name}: {bad[0]}")
+    return text
+
+
+def read_table(path, columns):
+    """Read a wrdata file of columns (x, y) pairs into an array of shape (rows, 2 * columns)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing data file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path} has shape {data.shape}, expected {2 * columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds non-finite values")
+    return data
+
+
+def figure(name, value, unit=""):
+    """Print one figure in the form signoff reads."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} was not measured")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,52 @@
+* bunting_biquad analog top level
+
+* Ports: the IP's pins, then the SAR logic's side (SAR_*), which the
+* logic drives or reads at full VDD/VSS levels.
+.subckt bunting_biquad VDD VSS VIN VCM IBIAS CLK RST_N LPO BPO HPO DONE
++ SAR_CLK SAR_RST_N SAR_CMP
++ SAR_CODE0 SAR_CODE1 SAR_CODE2 SAR_CODE3 SAR_CODE4 SAR_HALF
++ SAR_REP_EN SAR_POL SAR_RAMP_RST SAR_CMP_CLK SAR_DONE
+
+* clock and reset input buffers
+xclk_in VDD VSS CLK SAR_CLK clk_in_b bq_drv
+xrst_in VDD VSS RST_N SAR_RST_N rst_n_b bq_drv
+
+* drivers from the logic
+xdrv_d0 VDD VSS SAR_CODE0 d0 d0_b bq_drv
+xdrv_d1 VDD VSS SAR_CODE1 d1 d1_b bq_drv
+xdrv_d2 VDD VSS SAR_CODE2 d2 d2_b bq_drv
+xdrv_d3 VDD VSS SAR_CODE3 d3 d3_b bq_drv
+xdrv_d4 VDD VSS SAR_CODE4 d4 d4_b bq_drv
+xdrv_half VDD VSS SAR_HALF half half_b bq_drv
+xdrv_en VDD VSS SAR_REP_EN en en_b bq_drv
+xdrv_pol VDD VSS SAR_POL pol pol_b bq_drv
+xdrv_rst VDD VSS SAR_RAMP_RST rst rst_b bq_drv
+xdrv_clk VDD VSS SAR_CMP_CLK cmp_clk cmp_clk_b bq_drv
+xdrv_done VDD VSS SAR_DONE DONE done_b bq_drv
+
+* bias and trim
+xdac VDD VSS IBIAS ib ifsf d0 d1 d2 d3 d4 half d0_b d1_b d2_b d3_b d4_b half_b bq_dac
+
+* VDTA with replica
+xcore VDD VSS VCM HPO BPO lp ib ramp t1 t2 en en_b pol pol_b rst rst_b bq_core
+
+* calibration reference and comparator; the reference is sampled while the ramp is reset
+xladder VDD VSS VCM t1 t2 ref en en_b pol pol_b rst rst_b bq_ladder
+xcmp VDD VSS ramp ref cmp_clk SAR_CMP bq_cmp
+
+* output buffer
+xfsf VDD VSS lp LPO ifsf bq_fsf
+
+* filter capacitors, top plate on the high-impedance node
+xc1 HPO VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc2 lp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc3 BPO VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* replica ramp and sampled reference, drawn beside C1
+xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Q setting resistor and DC path of the LP node
+xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=211
+xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1900
+.ends
