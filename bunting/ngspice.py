@@ -82,7 +82,7 @@ def read_table(path, columns):
     return data
 
 
-def figure(name, value, unit=""):
+def figure(name, value):
     """Print one figure in the form signoff reads."""
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} was not measured")

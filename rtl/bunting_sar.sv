@@ -11,6 +11,7 @@ module bunting_sar (
     output logic       rep_en,
     output logic       pol,
     output logic       ramp_rst,
+    output logic       step,
     output logic       cmp_clk,
     output logic       done,
     output logic [4:0] code_a,
@@ -44,7 +45,7 @@ module bunting_sar (
             rep_en    <= 1'b0;
             pol       <= 1'b0;
             ramp_rst  <= 1'b1;
-            cmp_clk   <= 1'b0;
+            step      <= 1'b0;
             done      <= 1'b0;
             code_a    <= 5'd0;
             code_b    <= 5'd0;
@@ -70,17 +71,17 @@ module bunting_sar (
                     case (phase)
                         2'd0: begin
                             ramp_rst <= 1'b0;
+                            step     <= 1'b1;
                             phase    <= 2'd1;
                         end
                         2'd1: begin
                             phase <= 2'd2;
                         end
                         2'd2: begin
-                            cmp_clk <= 1'b1;
-                            phase   <= 2'd3;
+                            step  <= 1'b0;
+                            phase <= 2'd3;
                         end
                         default: begin
-                            cmp_clk  <= 1'b0;
                             phase    <= 2'd0;
                             ramp_rst <= 1'b1;
                             if (bit_index != 3'd0) begin
@@ -114,6 +115,16 @@ module bunting_sar (
                 end
             endcase
         end
+    end
+
+    // Strobe half a cycle after the window closes, so that the replica's
+    // turn-off tail lands on the ramp as its turn-on tail was missing, and
+    // the decision is ready for the next rising edge.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cmp_clk <= 1'b0;
+        else
+            cmp_clk <= (state == TRIAL) && (phase == 2'd3);
     end
 
 endmodule

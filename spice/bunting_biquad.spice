@@ -5,7 +5,7 @@
 .subckt bunting_biquad VDD VSS VIN VCM IBIAS CLK RST_N LPO BPO HPO DONE
 + SAR_CLK SAR_RST_N SAR_CMP
 + SAR_CODE0 SAR_CODE1 SAR_CODE2 SAR_CODE3 SAR_CODE4 SAR_HALF
-+ SAR_REP_EN SAR_POL SAR_RAMP_RST SAR_CMP_CLK SAR_DONE
++ SAR_REP_EN SAR_POL SAR_RAMP_RST SAR_STEP SAR_CMP_CLK SAR_DONE
 
 * clock and reset input buffers
 xclk_in VDD VSS CLK SAR_CLK clk_in_b bq_drv
@@ -21,6 +21,7 @@ xdrv_half VDD VSS SAR_HALF half half_b bq_drv
 xdrv_en VDD VSS SAR_REP_EN en en_b bq_drv
 xdrv_pol VDD VSS SAR_POL pol pol_b bq_drv
 xdrv_rst VDD VSS SAR_RAMP_RST rst rst_b bq_drv
+xdrv_step VDD VSS SAR_STEP step step_b bq_drv
 xdrv_clk VDD VSS SAR_CMP_CLK cmp_clk cmp_clk_b bq_drv
 xdrv_done VDD VSS SAR_DONE DONE done_b bq_drv
 
@@ -30,8 +31,10 @@ xdac VDD VSS IBIAS ib ifsf d0 d1 d2 d3 d4 half d0_b d1_b d2_b d3_b d4_b half_b b
 * VDTA with replica
 xcore VDD VSS VCM HPO BPO lp ib ramp t1 t2 en en_b pol pol_b rst rst_b bq_core
 
-* calibration reference and comparator; the reference is sampled while the ramp is reset
-xladder VDD VSS VCM t1 t2 ref en en_b pol pol_b rst rst_b bq_ladder
+* calibration reference and comparator
+* The reference is sampled while the ramp is reset, and the step reaches the
+* replica only during the integration window.
+xladder VDD VSS VCM t1 t2 ref en en_b pol pol_b rst rst_b step step_b bq_ladder
 xcmp VDD VSS ramp ref cmp_clk SAR_CMP bq_cmp
 
 * output buffer
@@ -39,7 +42,7 @@ xfsf VDD VSS lp LPO ifsf bq_fsf
 
 * filter capacitors, top plate on the high-impedance node
 xc1 HPO VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc2 lp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc2 lp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=59
 xc3 BPO VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * replica ramp and sampled reference, drawn beside C1
@@ -47,6 +50,6 @@ xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Q setting resistor and DC path of the LP node
-xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=211
+xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=193
 xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1900
 .ends

@@ -68,6 +68,7 @@ def main():
     figure("lpo_rel_100k_deg", np.degrees(np.angle(lpo_100k / lpo_10k)))
     figure("offset_tran_mv", 1e3 * offset_tran)
     figure("offset_op_mv", 1e3 * offset_op)
+    figure("draw_diff_mv", 1e3 * (offset_tran - offset_op))
 
 
 if __name__ == "__main__":

@@ -11,14 +11,14 @@ TOP = ROOT / "spice" / "bunting_biquad.spice"
 
 # SAR outputs, most significant first, as bunting_sar_cosim packs them
 SAR_OUTPUTS = (
-    ["done", "cmp_clk", "ramp_rst", "pol", "rep_en", "half"]
+    ["done", "cmp_clk", "ramp_rst", "step", "pol", "rep_en", "half"]
     + [f"code{bit}" for bit in range(4, -1, -1)]
     + [f"a{bit}" for bit in range(4, -1, -1)]
     + [f"b{bit}" for bit in range(4, -1, -1)]
 )
 
 # Pins that the hold drives after calibration
-HELD = ["done", "cmp_clk", "ramp_rst", "pol", "rep_en", "half"] + [f"code{bit}" for bit in range(5)]
+HELD = ["done", "cmp_clk", "ramp_rst", "step", "pol", "rep_en", "half"] + [f"code{bit}" for bit in range(5)]
 
 RESET_RELEASE = 3e-6
 CLOCK_DELAY = 0.5e-6
@@ -73,7 +73,7 @@ cload lpo 0 2p
 
 xip vdd vss vin vcm ibias clk rst_n lpo bpo hpo done
 + sar_clk sar_rst_n sar_cmp {pins} sar_half
-+ sar_rep_en sar_pol sar_ramp_rst sar_cmp_clk sar_done bunting_biquad
++ sar_rep_en sar_pol sar_ramp_rst sar_step sar_cmp_clk sar_done bunting_biquad
 
 * SAR logic in Icarus
 .model sar_logic d_cosim simulation="ivlng" sim_args=["{SAR_VVP}"]

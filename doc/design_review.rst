@@ -1,0 +1,163 @@
+Design review findings
+======================
+
+The plan of bunting-biquad was reviewed before design work by reading and
+calculation, and a second reading of the plan and the specification followed.
+Each finding below names the failing case, its severity, the fix that the
+design carries, and the test or run that covers it. Runs named ``cal_ac``,
+``noise``, ``fsf_stab`` and so on are benches of ``signoff/biquad.toml`` on the
+schematic. Figures quoted here come from ``signoff sim`` runs of those benches
+at the revision that carries this file (samples 0 unless a mismatch run is
+named). "Later" marks a run that comes with a part not built yet, which is
+listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it gave
+   * - DR1
+     - f0 and Q read at LPO are biased by R2 and the buffer (the LPO phase
+       reaches -90 deg 6 to 26% away from f0, a one-zero fit reads Q up to
+       16% high).
+     - major
+     - f0 and Q are fitted at the BP node, which neither R2 nor the buffer
+       reaches. The LPO response is printed beside them.
+     - ``tests/test_measure.py``: the BP fit lands within 0.2% in f0 and 0.5%
+       in Q for Q of 0.515 to 0.91, R2 C2 of 7 to 26 us and a 0.6 MHz buffer
+       pair, the same fit at LPO misses, and a swapped sign or a doubled R2
+       fails. ``cal_ac`` at every corner.
+   * - DR2
+     - Q carries every f0 error, and its window is narrow (Q 0.515 at
+       ff_cold and 0.91 at ss_hot at exact f0).
+     - major
+     - Q centred at 0.695 (R1 193 um long at 0.35 um), a 2-bit R1 trim held
+       in reserve.
+     - ``cal_ac`` q: 0.688 at tt, 0.540 at ff_cold, 0.869 at ss_hot. The
+       runs with the code forced one step either side come later.
+   * - DR3
+     - Each search truncates, so the rounded mean errs by up to -4% of
+       current.
+     - major
+     - Trials run half a unit below the code under test (see R1 below), and
+       the half-unit cell applies the exact mean.
+     - The SAR's own bench with the target swept across a step comes later.
+       ``cal_ac`` f0 is 97.8 to 99.3 kHz over the five corners.
+   * - DR4
+     - The 5-bit range is too narrow with a constant bias current.
+     - major
+     - IBIAS is PTAT. The DAC spans 2.17 to 2.19 with steps of at most 3.83%
+       over the corners.
+     - ``core_gm`` (rows dac_span and dac_step) and ``cal_ac``
+       trim_margin_lsb (5 to 14 LSB over the corners). The runs with IBIAS
+       at 90% and 110% come later (see R2).
+   * - DR5
+     - A 30 mV step compresses the replica's large-signal gm by 1 to 2.6%.
+     - major
+     - Vs is 22.2 to 22.9 mV over the corners, pairs at IC 2 to 3.
+     - ``replica_dc`` (row replica_linearity): 0.9953 to 0.9976 over the
+       corners.
+   * - DR6
+     - Comparator kickback differs between polarities when the reference is
+       a bare ladder tap.
+     - major
+     - The reference is sampled onto Cref during reset, so both inputs sit on
+       5 pF in both polarities.
+     - ``cmp_pol`` (row cmp_polarity): -0.017 to -0.012 mV over the corners.
+   * - DR7
+     - Noise through R1 reaches LPO with the gain R2/R1.
+     - major
+     - R2 is 2 MOhm. The pairs are 18 um2 each for flicker noise.
+     - ``noise`` at tt lists the largest contributors. It gives 317 uVrms
+       against 250, so the noise row is pending (see the note on output
+       noise).
+   * - DR8
+     - The flipped source follower has about 2 deg of phase margin with
+       2 pF.
+     - major
+     - bq_fsf runs at 2.3 to 3.0 uA with 1.47 pF of MIM compensation.
+     - ``fsf_stab`` (row fsf_pm): 59.4 to 67.9 deg over the corners.
+   * - DR9
+     - The first f0 budget missed the output-conductance term and the
+       one-sided offset residual.
+     - minor
+     - Both are counted. The offset limit is not met yet (see R2).
+     - ``f0_mismatch`` (20 samples at tt): 97.8 to 105.0 kHz. The
+       forced-code runs come later.
+   * - DR10
+     - Calibration and the frozen-code AC might see different mismatch
+       draws.
+     - major
+     - Both run in one ngspice process. cal_ac prints the HP offset from the
+       transient and from the operating point of the AC.
+     - ``cal_ac`` (row mismatch_draw): the two differ by at most 0.0014 mV
+       in the 20 samples, where the offset itself spans -4.1 to 6.8 mV.
+   * - DR11
+     - The DC path lifts the LP mid-band by up to 1.8 dB.
+     - minor
+     - C2 is 5.9 pF, which flattens the response at typical.
+     - ``cal_ac`` LPO gain at 100 Hz and 40 kHz: -0.07 and -0.02 dB at tt,
+       within 0.1 dB of each other at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it gave
+   * - R1
+     - With half a unit added during trials, a search that clears a bit when
+       the ramp reaches the target returns the code below the nearest one
+       (target 10.3 gives 9), so f0 lands 1.4 to 4.2% low.
+     - major
+     - The half-unit cell is on at the nominal code and off during trials,
+       so each trial runs half a unit below its code and the search rounds.
+       The final code is (a + b + 1) / 2 with the half cell on when a + b is
+       even.
+     - The SAR's own bench comes later. ``cal_ac`` f0 at every corner.
+   * - R2
+     - Offset splits the two polarities' codes by up to +/-14% of gm, which
+       the DAC span cannot hold at ss_hot with IBIAS at 90%.
+     - major
+     - Still open. Over 20 mismatch samples at tt the replica's offset has
+       a sigma of 2.14 mV (``replica_dc``) and the comparator's 0.70 mV
+       (``cmp_pol``), against 1.5 mV for both together. The calibrating run
+       (``cal_ac``, 20 samples) gives code_a from 1 to 31 and code_b from 6
+       to 31. Without mismatch the codes split by 1 to 4 (see the note on the
+       polarity split). The replica pair, whose lvt devices dominate, and
+       the comparator's input pair need more area.
+     - Listed in ``signoff/pending``, with the runs at ss_hot and ff_cold
+       with the offset forced and IBIAS at 90% and 110%.
+   * - R3
+     - With the X- output dead, LPO is R2 and C2 alone, and every binding row
+       still passes.
+     - major
+     - Project rows lpo_shape_gain and lpo_shape_phase hold the LPO gain and
+       phase at 100 kHz against 10 kHz at every corner.
+     - ``cal_ac``: -1.6 to -4.6 dB and -77.5 to -80.8 deg over the corners.
+       The planted fault ``tests/faults/open_x_minus.patch`` fails
+       lpo_shape_gain.
+   * - R4
+     - The edge that strobes the comparator also resets the ramp and sets
+       the next bit, so the decision is read against a moving ramp or a
+       cycle late.
+     - major
+     - A trial takes four cycles. The reset opens and the step reaches the
+       replica on one edge, the step ends two periods later, the comparator
+       is strobed on the falling edge after that with the ramp and the code
+       held, and the decision is registered on the next rising edge, where
+       the next trial starts. Calibration takes 44 cycles.
+     - ``cal_ac`` cycles (44 at every corner).

@@ -1,0 +1,108 @@
+# bunting-biquad
+
+bunting-biquad is a self-calibrating second-order Butterworth low-pass filter
+at 100 kHz for the battery-current sense channel of a power-management chip.
+It is built on SKY130 with 1.8 V devices and works from 1.62 V to 1.98 V and
+0 C to 85 C. The filter core is one voltage differencing transconductance
+amplifier (VDTA) with three MIM capacitors and a res_high_po resistor, in the
+voltage-mode connection of Pandey, Pandey and Singhal, "Single VDTA Based
+Dual Mode Single Input Multioutput Biquad Filter", Section 2.
+
+The natural frequency is set by the stage transconductance against C1. After
+reset a successive-approximation search trims the tail current of both VDTA
+stages until a replica of stage 1 integrates a reference step of about 22 mV
+onto a 5 pF capacitor to 1.257 times the step in two clock periods, which
+sets C1/gm to 1.59 us. The search runs once in each polarity, so the offsets
+of the replica and the comparator cancel in the mean of the two codes. A
+half-unit DAC cell applies that mean exactly. The replica, the reference
+ladder and the comparator are then powered down, and DONE is asserted.
+
+```
+             VCM                                        IBIAS (PTAT)
+              |                                              |
+ VIN --+--C1--+ HPO ---------+                          +-----------+
+       |      |              | N        +-------------+ |  bq_dac   |<== code, half
+       |     R1 (to VCM)     +------ +  |   bq_core   | | 5-bit and |
+       |                        P=VCM   | VDTA        |<+ half cell |
+       |                 Z (BPO) --C3-  | stage 1, 2  |   +-----------+
+       R2 (DC path)     X+ -> HPO       | replica     |<== rep_en, pol, ramp_rst
+       |                X- (LP) --C2--  +------+------+
+       +------------------+                   | ramp (Crep)    ref (Cref)
+                          |          bq_ladder taps, step --> bq_cmp (StrongARM)
+                       bq_fsf --> LPO (2 pF)                      |
+ CLK ==> bunting_sar (SystemVerilog) <== cmp ====================+
+         ==> code, half, rep_en, pol, ramp_rst, step, cmp_clk, DONE
+```
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), with nominal
+devices unless a mismatch run is named, from `signoff run
+signoff/biquad.toml` at this revision. The corners are those of the
+specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at
+1.98 V and 85 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and 0 C, with
+the res and cap corners following the process).
+
+RESULTS_TABLE
+
+Every row of the specification that is not met yet, and every part not built
+yet, stands in `signoff/pending` with its reason.
+
+## Views
+
+| view | file |
+|---|---|
+| leaf cells (xschem) | `cells/bq_core.sch`, `bq_dac`, `bq_ladder`, `bq_cmp`, `bq_fsf`, `bq_drv` (with `.sym`) |
+| schematic generators | `cells/generate/` writes `bq_core` and `bq_dac`, which are regular arrays |
+| top level (SPICE) | `spice/bunting_biquad.spice` |
+| SAR logic | `rtl/bunting_sar.sv`, with `rtl/bunting_sar_cosim.sv` for d_cosim |
+| testbenches | `bunting/benches/` (whole circuit), `benches/` (blocks) |
+| measurements | `bunting/measure.py`, tested in `tests/` |
+| sign-off configuration | `signoff/biquad.toml`, which includes the specification's limits |
+| design review and failure notes | `doc/design_review.rst`, `doc/failures/` |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VIN | input | filter input at VCM, 25 mV peak, DC-coupled to LPO through R2 |
+| VCM | input | 0.9 V common mode and calibration reference |
+| IBIAS | input | 0.5 uA at 27 C, proportional to absolute temperature |
+| CLK | input | 1 MHz calibration clock |
+| RST_N | input | a calibration starts when it is released |
+| LPO | output | buffered low-pass output, about VCM minus one Vgs, for a 2 pF load |
+| BPO, HPO | output | unbuffered band-pass and high-pass nodes; any load detunes the filter |
+| DONE | output | high once the calibration has finished |
+| SAR_* | logic side | pins between the analog top level and the SAR logic |
+
+The calibration takes 44 clock cycles after RST_N rises: two to settle the
+bias, ten trials of four cycles, and two to apply the mean and power down.
+
+## Getting started
+
+You need the SKY130 PDK at `$PDK_ROOT`, ngspice 45 with the d_cosim code
+model and Icarus Verilog's ivlng library, xschem, Icarus Verilog, Python 3
+with numpy, scipy and pytest, and the sign-off command `signoff`. `signoff`
+is the project's sign-off tool. Its last line is the verdict, and only
+SIGNOFF PASS is signed off.
+
+To set up a fresh machine and run the whole job (packages, build, tests and
+the sign-off), run from the project's root:
+
+    bash .ci/run
+
+To run the tests and the sign-off on a machine that is set up:
+
+    make check
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make netlist` | writes the cells' SPICE from the xschem schematics into `build/netlist/` |
+| `make cosim` | compiles the SAR logic for d_cosim into `build/sar/` |
+| `make bench BENCH=cal_ac CORNER=tt` | runs one bench at one corner with nominal devices |
+| `make test` | runs the measurement and testbench tests |
+| `make signoff` | runs `signoff run signoff/biquad.toml` |
+| `make check` | the tests, then the sign-off |
