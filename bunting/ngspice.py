@@ -43,24 +43,28 @@ def corner_temp():
 _ERROR = re.compile(r"^(error\b|.*timestep too small|.*simulation\(s\) aborted|.*could not find)", re.I)
 
 
-def run(deck_text, folder, name, timeout=900):
+def run(deck_text, folder, name, timeout=480):
     """Write a deck, run ngspice in batch mode on one thread and return its log text."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     print(f"running ngspice on {deck.name}", flush=True)
+
+    # Log to a file, not a pipe: a helper process that outlives ngspice can
+    # hold a pipe open, and reading it to the end then never returns.
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder, capture_output=True, text=True, timeout=timeout,
-        )
+        with open(log, "w") as handle:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name],
+                cwd=folder, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
+                timeout=timeout,
+            )
     except FileNotFoundError as exc:
         raise SimulationError("ngspice not found") from exc
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{deck.name} timed out after {timeout} s") from exc
-    text = result.stdout + result.stderr
-    log.write_text(text)
+    text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
     bad = [line for line in text.splitlines() if _ERROR.match(line.strip())]

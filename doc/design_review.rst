@@ -161,3 +161,20 @@ Second review
        held, and the decision is registered on the next rising edge, where
        the next trial starts. Calibration takes 44 cycles.
      - ``cal_ac`` cycles (44 at every corner).
+
+Changes to the plan since the reviews
+-------------------------------------
+
+The design departs from the plan in the points below. They have not had a
+review of their own yet, which is listed in ``signoff/pending``.
+
+* Each VDTA stage is one differential pair with cascoded mirror loads, not
+  two cross-coupled pairs. Stage 2 is one pair whose drain currents are
+  copied to HP (X+) and, inverted, to LP (X-), so the pair's noise cancels
+  at LP below f0.
+* R2 is 1.6 MOhm and C2 is 6.0 pF, for the output noise (see the note on
+  output noise). The LPO rejection at 1 MHz drops by about 2 dB.
+* bq_ladder switches the replica's step input between VCM and the tap, so
+  the step reaches the replica only inside the two-period window.
+* A trial takes four clock cycles and the comparator is strobed on a falling
+  edge, so calibration takes 44 cycles instead of 34.

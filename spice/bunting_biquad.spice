@@ -42,14 +42,16 @@ xfsf VDD VSS lp LPO ifsf bq_fsf
 
 * filter capacitors, top plate on the high-impedance node
 xc1 HPO VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc2 lp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=59
+xc2 lp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=60
 xc3 BPO VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * replica ramp and sampled reference, drawn beside C1
-xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Crep is 1.6% larger than C1 for the pair gates that load HP and BP but not
+* the ramp. Cref equals Crep so that the comparator's kickback cancels.
+xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50.8
+xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50.8
 
 * Q setting resistor and DC path of the LP node
 xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=193
-xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1900
+xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1520
 .ends

@@ -17,13 +17,8 @@ NBIAS = dict(model="nfet_01v8", w=4, l=4, nf=8)
 SWITCH = dict(model="nfet_01v8", w=0.5, l=0.15)
 
 s = Schematic()
-for index, (name, kind) in enumerate(PORTS):
-    s.port(kind, -400, -600 + 30 * index, name, index + 1)
-
-
-def fet(name, size, x, y, d, g, src, note=None):
-    body = "VDD" if size["model"].startswith("p") else "VSS"
-    s.fet(name, size["model"], x, y, size["w"], size["l"], d, g, src, body, note, size.get("nf", 1))
+s.ports(PORTS)
+fet = s.device
 
 
 # Reference

@@ -1,10 +1,9 @@
 Biquad: output noise above the limit
 ====================================
 
-The noise bench at tt gives 317 uVrms at LPO from 100 Hz to 1 MHz (.noise
-estimate) against the specification's 250 uVrms. The noise row is pending.
-
-The largest contributors in that run, in uV rms at LPO:
+The first build gave 317 uVrms at LPO from 100 Hz to 1 MHz at tt (noise
+bench, .noise estimate) against the specification's 250 uVrms. The largest
+contributors in that run, in uV rms at LPO:
 
 ============================== ======= =========================
 device                          total   of which flicker
@@ -24,7 +23,40 @@ input noise times gm1, R1 and X+) returns through X- into R2 with a gain of
 R2/R1, about 10, and the X- noise current flows straight into R2. The plan
 counted 129 uVrms for the thermal noise of the whole stage 1 input. Each of
 the two devices alone gives 129 here, because the noise around f0 adds to
-the low-frequency part that the plan counted. X+ and X- are separate pairs in
-bq_core, so their noise adds at LPO instead of cancelling.
+the low-frequency part that the plan counted. X+ and X- were separate pairs,
+so their noise added at LPO.
 
-Attempt 1 is this build: 317 uVrms.
+Stage 2 is now one pair with two outputs. Its drain currents are copied by
+PMOS mirrors to HP and LP and turned by two degenerated NMOS mirrors, so the
+pair's noise reaches HP and LP with opposite signs. The loop drives the X+
+current to cancel any noise current at HP below f0, and the X- output then
+carries none of the pair's noise. The mirror loads of stage 1 and the replica
+went from 2/12 to 1/12 for less gm. R2 went from 2 MOhm to 1.6 MOhm, and C2
+from 5.9 to 6.0 pF to keep the mid-band flat.
+
+Every attempt below is a noise run at tt, with cal_ac at tt unless noted.
+
+======================================================= ======== =====================================
+change                                                   uVrms    other result
+======================================================= ======== =====================================
+first build                                               317      rejection 37.5 dB
+R2 1.2 MOhm alone                                         236      rejection 32.7 dB, +0.7 dB at 40 kHz
+R2 1.4 MOhm, C2 6.2 pF                                    253      rejection 34.5 dB
+one stage 2 pair, 1/12 loads, R2 2 MOhm                   269      replica linearity 0.996
+the same with 2/12 pairs                                  257      linearity 0.994, code 9.5 at tt
+the same with 3/12 pairs                                  247      linearity 0.989 to 0.991
+the same with 6/12 pairs and 2/12 tails                   234      linearity 0.984, f0 centred only with
+                                                                   an empirical gate load on RAMP
+one stage 2 pair, 1/12 loads, R2 1.6 MOhm, C2 6.0 pF      240      kept; f0 75 and 71 kHz at ss_cold
+                                                                   and ss_hot until the sink resistors
+                                                                   went from 1.7 to 1.13 MOhm
+======================================================= ======== =====================================
+
+Wider pairs run nearer weak inversion, with less thermal noise per gm, but
+the replica's 22.6 mV step then compresses its gm by more than 1%, which the
+calibration does not remove. They were not kept.
+
+The first kept version had 1.7 MOhm under each NMOS sink, sized for a lower
+tail current. At the 1.5 times higher current of the 3/12 tails the sink
+diode nodes rose until the PMOS cascodes above them left saturation at ss,
+and f0 fell to 75 kHz. With 1.13 MOhm the drop is back at about 0.26 V.
