@@ -6,9 +6,10 @@ calculation, and a second reading of the plan and the specification followed.
 Each finding below names the failing case, its severity, the fix that the
 design carries, and the test or run that covers it. Runs named ``cal_ac``,
 ``noise``, ``fsf_stab`` and so on are benches of ``signoff/biquad.toml`` on the
-schematic. Figures quoted here come from ``signoff sim`` runs of those benches
-at the revision that carries this file (samples 0 unless a mismatch run is
-named). "Later" marks a run that comes with a part not built yet, which is
+schematic. Figures quoted here come from ``signoff run signoff/biquad.toml``
+at the revision that carries this file (nominal devices unless a mismatch run
+is named), and the offset sigmas from ``signoff sim`` runs of the block
+benches with 20 samples. "Later" marks a run that comes with a part not built yet, which is
 listed in ``signoff/pending``.
 
 First review
@@ -40,7 +41,7 @@ First review
      - major
      - Q centred at 0.695 (R1 193 um long at 0.35 um), a 2-bit R1 trim held
        in reserve.
-     - ``cal_ac`` q: 0.688 at tt, 0.540 at ff_cold, 0.869 at ss_hot. The
+     - ``cal_ac`` q: 0.710 at tt, 0.550 at ff_cold, 0.879 at ss_hot. The
        runs with the code forced one step either side come later.
    * - DR3
      - Each search truncates, so the rounded mean errs by up to -4% of
@@ -49,7 +50,7 @@ First review
      - Trials run half a unit below the code under test (see R1 below), and
        the half-unit cell applies the exact mean.
      - The SAR's own bench with the target swept across a step comes later.
-       ``cal_ac`` f0 is 97.8 to 99.3 kHz over the five corners.
+       ``cal_ac`` f0 is 98.1 to 100.1 kHz over the five corners.
    * - DR4
      - The 5-bit range is too narrow with a constant bias current.
      - major
@@ -62,7 +63,7 @@ First review
      - A 30 mV step compresses the replica's large-signal gm by 1 to 2.6%.
      - major
      - Vs is 22.2 to 22.9 mV over the corners, pairs at IC 2 to 3.
-     - ``replica_dc`` (row replica_linearity): 0.9953 to 0.9976 over the
+     - ``replica_dc`` (row replica_linearity): 0.994 to 0.997 over the
        corners.
    * - DR6
      - Comparator kickback differs between polarities when the reference is
@@ -74,10 +75,9 @@ First review
    * - DR7
      - Noise through R1 reaches LPO with the gain R2/R1.
      - major
-     - R2 is 2 MOhm. The pairs are 18 um2 each for flicker noise.
-     - ``noise`` at tt lists the largest contributors. It gives 317 uVrms
-       against 250, so the noise row is pending (see the note on output
-       noise).
+     - R2 is 1.6 MOhm, stage 2 is one pair for X+ and X-, and the pairs are
+       50 um2 each for flicker noise (see the note on output noise).
+     - ``noise`` at tt lists the largest contributors. It gives 232.8 uVrms.
    * - DR8
      - The flipped source follower has about 2 deg of phase margin with
        2 pF.
@@ -89,7 +89,7 @@ First review
        one-sided offset residual.
      - minor
      - Both are counted. The offset limit is not met yet (see R2).
-     - ``f0_mismatch`` (20 samples at tt): 97.8 to 105.0 kHz. The
+     - ``f0_mismatch`` (20 samples at tt): 97.8 to 103.9 kHz. The
        forced-code runs come later.
    * - DR10
      - Calibration and the frozen-code AC might see different mismatch
@@ -97,14 +97,14 @@ First review
      - major
      - Both run in one ngspice process. cal_ac prints the HP offset from the
        transient and from the operating point of the AC.
-     - ``cal_ac`` (row mismatch_draw): the two differ by at most 0.0014 mV
-       in the 20 samples, where the offset itself spans -4.1 to 6.8 mV.
+     - ``cal_ac`` (row mismatch_draw): the two differ by at most 0.001 mV
+       in the 20 samples, where the offset itself spans -3.0 to 4.5 mV.
    * - DR11
      - The DC path lifts the LP mid-band by up to 1.8 dB.
      - minor
-     - C2 is 5.9 pF, which flattens the response at typical.
-     - ``cal_ac`` LPO gain at 100 Hz and 40 kHz: -0.07 and -0.02 dB at tt,
-       within 0.1 dB of each other at every corner.
+     - C2 is 6.0 pF, which flattens the response at typical.
+     - ``cal_ac`` LPO gain at 100 Hz and 40 kHz: -0.07 and +0.21 dB at tt,
+       within 0.37 dB of each other at every corner.
 
 Second review
 -------------
@@ -133,12 +133,12 @@ Second review
        the DAC span cannot hold at ss_hot with IBIAS at 90%.
      - major
      - Still open. Over 20 mismatch samples at tt the replica's offset has
-       a sigma of 2.14 mV (``replica_dc``) and the comparator's 0.70 mV
+       a sigma of 1.59 mV (``replica_dc``) and the comparator's 0.70 mV
        (``cmp_pol``), against 1.5 mV for both together. The calibrating run
-       (``cal_ac``, 20 samples) gives code_a from 1 to 31 and code_b from 6
-       to 31. Without mismatch the codes split by 1 to 4 (see the note on the
-       polarity split). The replica pair, whose lvt devices dominate, and
-       the comparator's input pair need more area.
+       (``cal_ac``, 20 samples) gives codes from 4 to 30. Without mismatch
+       the codes split by 0 to 4 (see the note on the polarity split). The
+       replica's pair and loads and the comparator's input pair need more
+       area.
      - Listed in ``signoff/pending``, with the runs at ss_hot and ff_cold
        with the offset forced and IBIAS at 90% and 110%.
    * - R3
@@ -147,7 +147,7 @@ Second review
      - major
      - Project rows lpo_shape_gain and lpo_shape_phase hold the LPO gain and
        phase at 100 kHz against 10 kHz at every corner.
-     - ``cal_ac``: -1.6 to -4.6 dB and -77.5 to -80.8 deg over the corners.
+     - ``cal_ac``: -1.5 to -4.0 dB and -76.5 to -81.6 deg over the corners.
        The planted fault ``tests/faults/open_x_minus.patch`` fails
        lpo_shape_gain.
    * - R4

@@ -20,7 +20,7 @@ BIASN = dict(model="nfet_01v8", w=1.5, l=12)
 SWN = dict(model="nfet_01v8_lvt", w=1, l=0.5)
 SWP = dict(model="pfet_01v8_lvt", w=1, l=0.35)
 SINK = dict(model="nfet_01v8_lvt", w=1, l=2)
-DEGEN = dict(model="res_high_po_0p35", w=0.35, l=1130)
+DEGEN = dict(model="res_high_po_0p35", w=0.35, l=750)
 COPY = dict(model="pfet_01v8_lvt", w=0.5, l=6)
 RSN = dict(model="nfet_01v8_lvt", w=8, l=0.5)
 RSP = dict(model="pfet_01v8_lvt", w=8, l=0.35)
@@ -78,7 +78,7 @@ def sink(name, x, gate, out, note=None):
     fet(f"MG{name}", NCAS, x, 400, out, "VBNC", f"E{name}")
     fet(f"MK{name}", SINK, x, 550, f"E{name}", gate, f"R{name}", note)
     s.res(f"RK{name}", DEGEN, x, 700, f"R{name}", "VSS", "VSS",
-          None if note is None else "1.13 MOhm, about 0.26 V at tt: its 4kT/R is a tenth of an undegenerated sink's noise")
+          None if note is None else "0.75 MOhm, about 0.17 V at tt: more would push KB into the PMOS cascode above it at ss_hot and high codes")
 
 
 # Stage 2, one pair for both outputs
@@ -97,7 +97,7 @@ source("LP", 2500, "B2", "LP")
 source("KB", 2800, "B2", "KB")
 source("KA", 3100, "A2", "KA")
 sink("KB", 2800, "KB", "KB",
-     "1/2 lvt keeps KB at least 0.1 V below the PMOS cascode up to code 31 at ss_hot; gm R of 5.6 hides its noise")
+     "1/2 lvt, degenerated, so that its noise current is a fraction of the pair's")
 sink("KA", 3100, "KA", "KA")
 sink("HP", 2200, "KB", "HP")
 sink("LP", 2500, "KA", "LP")

@@ -32,7 +32,10 @@ pair's noise reaches HP and LP with opposite signs. The loop drives the X+
 current to cancel any noise current at HP below f0, and the X- output then
 carries none of the pair's noise. The mirror loads of stage 1 and the replica
 went from 2/12 to 1/12 for less gm. R2 went from 2 MOhm to 1.6 MOhm, and C2
-from 5.9 to 6.0 pF to keep the mid-band flat.
+from 5.9 to 6.0 pF to keep the mid-band flat. The pairs then went from 1.5/12
+to 2.5/20, the same W/L on 2.8 times the area, for a lower offset. The last
+row is the noise figure of the sign-off run of the revision that carries
+this note.
 
 Every attempt below is a noise run at tt, with cal_ac at tt unless noted.
 
@@ -50,6 +53,10 @@ the same with 6/12 pairs and 2/12 tails                   234      linearity 0.9
 one stage 2 pair, 1/12 loads, R2 1.6 MOhm, C2 6.0 pF      240      kept; f0 75 and 71 kHz at ss_cold
                                                                    and ss_hot until the sink resistors
                                                                    went from 1.7 to 1.13 MOhm
+the same with 2.5/20 pairs, Crep and Cref 1.6% larger      233      f0 over 20 mismatch samples 97.8 to
+                                                                   103.9 kHz instead of 98.6 to 106.0
+the same with 0.75 MOhm under the sinks                   237      gm2 within 1% of gm1 at every code
+                                                                   at ss_hot instead of 7% at code 31
 ======================================================= ======== =====================================
 
 Wider pairs run nearer weak inversion, with less thermal noise per gm, but
@@ -59,4 +66,6 @@ calibration does not remove. They were not kept.
 The first kept version had 1.7 MOhm under each NMOS sink, sized for a lower
 tail current. At the 1.5 times higher current of the 3/12 tails the sink
 diode nodes rose until the PMOS cascodes above them left saturation at ss,
-and f0 fell to 75 kHz. With 1.13 MOhm the drop is back at about 0.26 V.
+and f0 fell to 75 kHz. With 1.13 MOhm the drop was back at about 0.26 V,
+but core_gm at ss_hot still showed gm2 falling away from gm1 above code 20,
+by 2.2% at code 25 and 7% at code 31. The sinks now have 0.75 MOhm.

@@ -12,3 +12,6 @@ cascode gate is now driven by VBNC, made by a follower (pair device, gate on
 VCM) that copies the pair source voltage and a long lvt diode on top of it
 that adds about 0.25 V. The pair keeps 0.21 to 0.31 V across all corners and
 the output resistance is about 0.8 GOhm.
+
+With the later core (one stage 2 pair with mirrored outputs, 2.5/20 pairs)
+core_gm gives 315 to 561 MOhm at BP over the corners.

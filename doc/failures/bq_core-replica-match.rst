@@ -12,3 +12,6 @@ multiplies the capacitance on the tail bias line and on the mirror nodes, and
 the bias already needs about 1 us to settle after a full-scale code step (the
 replica current is 1.5 % short 1 us after a step from code 0 to code 31).
 This is not fixed. The sizes are a compromise between the two.
+
+With the later core (1/12 loads, 2.5/20 pairs) the same 20-sample run gives
+1.32 %. The smaller loads cost more in matching than the larger pairs gained.

@@ -12,10 +12,13 @@ The reset switch on RAMP was a pair of 8 um devices, sized when it carried
 the replica's signal current. Its channel charge lands on the 5 pF ramp when
 the reset opens. Once the step was moved into the window (see the note on the
 ramp start error) the switch carries only the offset current, so it was cut
-to 2 um. The split dropped to -1 to -4 codes (polarity A below B).
+to 2 um. The split dropped to -1 to -4 codes (polarity A below B). With the
+later core (one stage 2 pair, 2.5/20 pairs) the sign-off run gives 15 and 17
+at tt, 25 and 25 at ss_cold and ss_hot, 5 and 9 at ff_hot, 6 and 10 at
+ff_cold.
 
 The rest is not fixed. A transient run of the cal_ac deck at tt with the code
-held at 16 shows that the replica integrates 3.5% more than its goal in
+held at 16 (2 um switch, first core) shows that the replica integrates 3.5% more than its goal in
 polarity A and 2.2% less in polarity B, while its DC transfer is the same in
 both polarities within 0.01% (replica_dc with POL set either way). The
 difference builds up in the first 0.4 us of the window and in the settling

@@ -37,13 +37,42 @@ ladder and the comparator are then powered down, and DONE is asserted.
 ## Results
 
 All figures are from the schematic (no block is drawn yet), with nominal
-devices unless a mismatch run is named, from `signoff run
-signoff/biquad.toml` at this revision. The corners are those of the
+devices unless a mismatch run is named, from one run of `signoff run
+signoff/biquad.toml` at this revision. Supply current, noise and the
+rejection run are at tt only. The corners are those of the
 specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at
 1.98 V and 85 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and 0 C, with
 the res and cap corners following the process).
 
-RESULTS_TABLE
+| figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| f0 (kHz) | 94 to 106 | 100.1 | 99.19 | 98.92 | 98.09 | 98.94 |
+| Q | 0.50 to 0.95 | 0.71 | 0.849 | 0.577 | 0.879 | 0.55 |
+| THD at LPO (%) | at most 2 | 0.00808 | 0.0121 | 0.0106 | 0.0574 | 0.00736 |
+| calibration (cycles) | at most 64 | 44 | 44 | 44 | 44 | 44 |
+| trim margin (LSB) | at least 1 | 14 | 6 | 5 | 6 | 6 |
+| supply current (uA) | at most 16 | 6.93 |  |  |  |  |
+| LPO noise, .noise estimate (uVrms) | at most 250 | 232.8 |  |  |  |  |
+| rejection, 10 kHz over 1 MHz (dB) | at least 30 | 36.89 |  |  |  |  |
+| buffer phase margin (deg) | at least 45 | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.7 | -1.64 | -3.83 | -1.49 | -4.01 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -78.29 | -80.29 | -77.06 | -81.63 | -76.48 |
+| replica linearity | at least 0.99 | 0.996 | 0.994 | 0.997 | 0.997 | 0.995 |
+| comparator threshold, A less B (mV) | -0.1 to 0.1 | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
+| DAC span | at least 2.1 | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
+| largest DAC step (%) | at most 4 | 3.8 | 3.78 | 3.83 | 3.78 | 3.83 |
+| output resistance at BP (MOhm) | at least 40 | 494.0 | 443.9 | 479.4 | 315.0 | 561.4 |
+
+The rows from the LPO gain down are the project's own checks, which hold the
+low-pass shape, the replica, the comparator, the DAC and the core to the
+design's budgets. Under mismatch (20 fixed-seed samples at tt) f0 lies
+between 97.8 and 103.9 kHz, and the codes of the two searches between 4 and
+30. The stretch rows are met on these runs (f0 within 3% at every corner,
+supply current under 8 uA at tt).
+
+The Verilog-A model, the SAR's own bench and its OpenROAD flow, the drawn
+core and the datasheet are not built yet, so their rows cannot pass, and the
+verdict is SIGNOFF OPEN.
 
 Every row of the specification that is not met yet, and every part not built
 yet, stands in `signoff/pending` with its reason.
