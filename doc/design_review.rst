@@ -41,7 +41,7 @@ First review
      - major
      - Q centred at 0.695 (R1 193 um long at 0.35 um), a 2-bit R1 trim held
        in reserve.
-     - ``cal_ac`` q: 0.710 at tt, 0.550 at ff_cold, 0.879 at ss_hot. The
+     - ``cal_ac`` q: 0.710 at tt, 0.550 at ff_cold, 0.885 at ss_hot. The
        runs with the code forced one step either side come later.
    * - DR3
      - Each search truncates, so the rounded mean errs by up to -4% of
@@ -50,7 +50,7 @@ First review
      - Trials run half a unit below the code under test (see R1 below), and
        the half-unit cell applies the exact mean.
      - The SAR's own bench with the target swept across a step comes later.
-       ``cal_ac`` f0 is 98.1 to 100.1 kHz over the five corners.
+       ``cal_ac`` f0 is 98.8 to 100.2 kHz over the five corners.
    * - DR4
      - The 5-bit range is too narrow with a constant bias current.
      - major
@@ -77,7 +77,7 @@ First review
      - major
      - R2 is 1.6 MOhm, stage 2 is one pair for X+ and X-, and the pairs are
        50 um2 each for flicker noise (see the note on output noise).
-     - ``noise`` at tt lists the largest contributors. It gives 232.8 uVrms.
+     - ``noise`` at tt lists the largest contributors. It gives 237.0 uVrms.
    * - DR8
      - The flipped source follower has about 2 deg of phase margin with
        2 pF.
@@ -89,7 +89,7 @@ First review
        one-sided offset residual.
      - minor
      - Both are counted. The offset limit is not met yet (see R2).
-     - ``f0_mismatch`` (20 samples at tt): 97.8 to 103.9 kHz. The
+     - ``f0_mismatch`` (20 samples at tt): 97.8 to 104.0 kHz. The
        forced-code runs come later.
    * - DR10
      - Calibration and the frozen-code AC might see different mismatch
@@ -147,7 +147,7 @@ Second review
      - major
      - Project rows lpo_shape_gain and lpo_shape_phase hold the LPO gain and
        phase at 100 kHz against 10 kHz at every corner.
-     - ``cal_ac``: -1.5 to -4.0 dB and -76.5 to -81.6 deg over the corners.
+     - ``cal_ac``: -1.4 to -4.0 dB and -76.4 to -80.8 deg over the corners.
        The planted fault ``tests/faults/open_x_minus.patch`` fails
        lpo_shape_gain.
    * - R4

@@ -54,7 +54,7 @@ one stage 2 pair, 1/12 loads, R2 1.6 MOhm, C2 6.0 pF      240      kept; f0 75 a
                                                                    and ss_hot until the sink resistors
                                                                    went from 1.7 to 1.13 MOhm
 the same with 2.5/20 pairs, Crep and Cref 1.6% larger      233      f0 over 20 mismatch samples 97.8 to
-                                                                   103.9 kHz instead of 98.6 to 106.0
+                                                                   104.0 kHz instead of 98.6 to 106.0
 the same with 0.75 MOhm under the sinks                   237      gm2 within 1% of gm1 at every code
                                                                    at ss_hot instead of 7% at code 31
 ======================================================= ======== =====================================

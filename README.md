@@ -46,17 +46,17 @@ the res and cap corners following the process).
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f0 (kHz) | 94 to 106 | 100.1 | 99.19 | 98.92 | 98.09 | 98.94 |
-| Q | 0.50 to 0.95 | 0.71 | 0.849 | 0.577 | 0.879 | 0.55 |
-| THD at LPO (%) | at most 2 | 0.00808 | 0.0121 | 0.0106 | 0.0574 | 0.00736 |
+| f0 (kHz) | 94 to 106 | 100.2 | 99.35 | 98.83 | 98.91 | 98.98 |
+| Q | 0.50 to 0.95 | 0.71 | 0.849 | 0.577 | 0.885 | 0.55 |
+| THD at LPO (%) | at most 2 | 0.00776 | 0.00998 | 0.0106 | 0.0217 | 0.00731 |
 | calibration (cycles) | at most 64 | 44 | 44 | 44 | 44 | 44 |
 | trim margin (LSB) | at least 1 | 14 | 6 | 5 | 6 | 6 |
 | supply current (uA) | at most 16 | 6.93 |  |  |  |  |
-| LPO noise, .noise estimate (uVrms) | at most 250 | 232.8 |  |  |  |  |
-| rejection, 10 kHz over 1 MHz (dB) | at least 30 | 36.89 |  |  |  |  |
+| LPO noise, .noise estimate (uVrms) | at most 250 | 237.0 |  |  |  |  |
+| rejection, 10 kHz over 1 MHz (dB) | at least 30 | 36.86 |  |  |  |  |
 | buffer phase margin (deg) | at least 45 | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
-| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.7 | -1.64 | -3.83 | -1.49 | -4.01 |
-| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -78.29 | -80.29 | -77.06 | -81.63 | -76.48 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.69 | -1.63 | -3.84 | -1.37 | -4.01 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -78.19 | -80.07 | -77.16 | -80.79 | -76.44 |
 | replica linearity | at least 0.99 | 0.996 | 0.994 | 0.997 | 0.997 | 0.995 |
 | comparator threshold, A less B (mV) | -0.1 to 0.1 | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
 | DAC span | at least 2.1 | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
@@ -66,7 +66,7 @@ the res and cap corners following the process).
 The rows from the LPO gain down are the project's own checks, which hold the
 low-pass shape, the replica, the comparator, the DAC and the core to the
 design's budgets. Under mismatch (20 fixed-seed samples at tt) f0 lies
-between 97.8 and 103.9 kHz, and the codes of the two searches between 4 and
+between 97.8 and 104.0 kHz, and the codes of the two searches between 4 and
 30. The stretch rows are met on these runs (f0 within 3% at every corner,
 supply current under 8 uA at tt).
 
@@ -117,13 +117,16 @@ is the project's sign-off tool. Its last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
 To set up a fresh machine and run the whole job (packages, build, tests and
-the sign-off), run from the project's root:
+the sign-off), run from the project's root as root, because it installs
+packages with apt-get and pip:
 
     bash .ci/run
 
 To run the tests and the sign-off on a machine that is set up:
 
     make check
+
+The sign-off takes about 11 minutes on 8 cores.
 
 ## Make targets
 
