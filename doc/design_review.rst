@@ -174,6 +174,8 @@ review of their own yet, which is listed in ``signoff/pending``.
   at LP below f0.
 * R2 is 1.6 MOhm and C2 is 6.0 pF, for the output noise (see the note on
   output noise). The LPO rejection at 1 MHz drops by about 2 dB.
+* Crep and Cref are 1.6% larger than C1, for the pair gates that load HP and
+  BP but not the ramp.
 * bq_ladder switches the replica's step input between VCM and the tap, so
   the step reaches the replica only inside the two-period window.
 * A trial takes four clock cycles and the comparator is strobed on a falling
