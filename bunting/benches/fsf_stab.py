@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from bunting import ngspice
+from bunting import measure, ngspice
 from bunting.ngspice import SimulationError
 
 CELL = "bq_fsf"
@@ -186,15 +186,6 @@ def phase_margin(freq, gain):
     return ugf, 180.0 + phase_at_ugf
 
 
-def gain_at(freq, gain, target):
-    """Return |gain| in dB at target, interpolated on log frequency."""
-    freq = np.asarray(freq, dtype=float)
-    if not freq[0] <= target <= freq[-1]:
-        raise SimulationError(f"{target:g} Hz outside the simulated range")
-    magnitude_db = 20 * np.log10(np.abs(gain))
-    return float(np.interp(np.log10(target), np.log10(freq), magnitude_db))
-
-
 def main():
     try:
         header, netlist, folder = ngspice.signoff_env()
@@ -214,8 +205,8 @@ def main():
 
         freq, gain = load_loop_gain(data)
         ugf, margin = phase_margin(freq, gain)
-        low_gain = gain_at(freq, gain, GAIN_FREQ)
-    except (SimulationError, OSError) as exc:
+        low_gain = 20 * np.log10(abs(measure.gain_at(freq, gain, GAIN_FREQ)))
+    except (SimulationError, measure.MeasurementError, OSError) as exc:
         print(f"fsf_stab: {exc}", file=sys.stderr)
         sys.exit(1)
 

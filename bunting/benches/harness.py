@@ -17,8 +17,8 @@ SAR_OUTPUTS = (
     + [f"b{bit}" for bit in range(4, -1, -1)]
 )
 
-# Pins that the hold drives after calibration
-HELD = ["done", "cmp_clk", "ramp_rst", "step", "pol", "rep_en", "half"] + [f"code{bit}" for bit in range(5)]
+# Pins that the hold drives after calibration: all but the search results
+HELD = [name for name in SAR_OUTPUTS if name[0] not in "ab"]
 
 RESET_RELEASE = 3e-6
 CLOCK_DELAY = 0.5e-6

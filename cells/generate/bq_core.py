@@ -105,6 +105,7 @@ s.cap("CW2A", 3400, -300, "10f", "A2", "VSS", "wire load")
 s.cap("CW2B", 3400, -150, "10f", "B2", "VSS", "wire load")
 stage("4", 3900, "NTR", "PR", "NR", "RAMP", "Replica of stage 1 into RAMP")
 
+
 def gate(prefix, x, y, a, b, on, off, n=SWN, p=SWP, note=None):
     fet(f"{prefix}N", n, x, y, a, on, b, note)
     fet(f"{prefix}P", p, x + 300, y, a, off, b)
