@@ -10,9 +10,11 @@ CONFIG := signoff/biquad.toml
 CORNER ?= tt
 
 BENCH ?= cal_ac
+CODE ?= 16
+HALF ?= 0
 SAR_SOURCES := rtl/bunting_sar_cosim.sv rtl/bunting_sar.sv
 
-.PHONY: all netlist cosim bench signoff test check clean
+.PHONY: all netlist cosim bench forced_code signoff test check clean
 
 all: netlist cosim
 
@@ -35,6 +37,11 @@ build/sar/bunting_sar.vvp: $(SAR_SOURCES)
 # Run one bench at one corner, nominal devices
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# Hold the SAR pins at CODE and HALF without calibrating, and print f0 and Q
+forced_code: all
+	signoff sim benches/forced_code.toml forced_code --corner $(CORNER) --samples 0 \
+	  --at code=$(CODE) --at half=$(HALF) --out build/signoff/forced_code/$(CORNER)_$(CODE)_$(HALF)
 
 # Run the whole sign-off
 signoff: all

@@ -40,30 +40,38 @@ def corner_temp():
     return float(value)
 
 
-_ERROR = re.compile(r"^(error\b|.*timestep too small|.*simulation\(s\) aborted|.*could not find)", re.I)
+_ERROR = re.compile(r"^(error\b|.*timestep too small|.*simulation\(s\) aborted|.*could not find|.*unable to open)", re.I)
 
 
-def run(deck_text, folder, name, timeout=480):
-    """Write a deck, run ngspice in batch mode on one thread and return its log text."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
+def run(deck_text, folder, name):
+    """Write a deck into the run folder, run it and return its log text."""
+    deck = Path(folder) / f"{name}.sp"
     deck.write_text(deck_text)
-    print(f"running ngspice on {deck.name}", flush=True)
+    return run_deck(deck, folder, name)
+
+
+def run_deck(deck, folder, name):
+    """Run ngspice in batch mode on a deck from the run folder and return its log text.
+
+    Relative includes resolve from the run folder first, then from the project
+    root through the sourcepath that signoff's .spiceinit sets.
+    """
+    deck, folder = Path(deck).resolve(), Path(folder)
+    if not deck.is_file():
+        raise SimulationError(f"missing deck {deck}")
+    log = folder / f"{name}.log"
+    print(f"running ngspice on {deck.name} in {folder}", flush=True)
 
     # Log to a file, not a pipe: a helper process that outlives ngspice can
     # hold a pipe open, and reading it to the end then never returns.
     try:
         with open(log, "w") as handle:
             result = subprocess.run(
-                ["ngspice", "-b", deck.name],
+                ["ngspice", "-b", str(deck)],
                 cwd=folder, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
-                timeout=timeout,
             )
     except FileNotFoundError as exc:
         raise SimulationError("ngspice not found") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{deck.name} timed out after {timeout} s") from exc
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")

@@ -12,6 +12,8 @@ module bunting_sar (
     output logic       pol,
     output logic       ramp_rst,
     output logic       step,
+    output logic       swap,
+    output logic       chop,
     output logic       cmp_clk,
     output logic       done,
     output logic [4:0] code_a,
@@ -46,6 +48,8 @@ module bunting_sar (
             pol       <= 1'b0;
             ramp_rst  <= 1'b1;
             step      <= 1'b0;
+            swap      <= 1'b0;
+            chop      <= 1'b0;
             done      <= 1'b0;
             code_a    <= 5'd0;
             code_b    <= 5'd0;
@@ -74,7 +78,12 @@ module bunting_sar (
                             step     <= 1'b1;
                             phase    <= 2'd1;
                         end
+
+                        // The replica's input is chopped at mid-window, so its
+                        // own offset integrates for one period in each sign.
                         2'd1: begin
+                            chop  <= 1'b1;
+                            swap  <= ~pol;
                             phase <= 2'd2;
                         end
                         2'd2: begin
@@ -84,6 +93,8 @@ module bunting_sar (
                         default: begin
                             phase    <= 2'd0;
                             ramp_rst <= 1'b1;
+                            chop     <= 1'b0;
+                            swap     <= pol;
                             if (bit_index != 3'd0) begin
                                 code      <= decided | (5'b1 << (bit_index - 3'd1));
                                 bit_index <= bit_index - 3'd1;
@@ -92,6 +103,7 @@ module bunting_sar (
                                 code      <= MID_SCALE;
                                 bit_index <= 3'd4;
                                 pol       <= 1'b1;
+                                swap      <= 1'b1;
                             end else begin
                                 code_b   <= decided;
                                 ramp_rst <= 1'b0;
@@ -107,6 +119,7 @@ module bunting_sar (
                     half   <= ~code_sum[0];
                     rep_en <= 1'b0;
                     pol    <= 1'b0;
+                    swap   <= 1'b0;
                     state  <= FINISHED;
                 end
 

@@ -5,7 +5,7 @@
 .subckt bunting_biquad VDD VSS VIN VCM IBIAS CLK RST_N LPO BPO HPO DONE
 + SAR_CLK SAR_RST_N SAR_CMP
 + SAR_CODE0 SAR_CODE1 SAR_CODE2 SAR_CODE3 SAR_CODE4 SAR_HALF
-+ SAR_REP_EN SAR_POL SAR_RAMP_RST SAR_STEP SAR_CMP_CLK SAR_DONE
++ SAR_REP_EN SAR_POL SAR_RAMP_RST SAR_STEP SAR_CMP_CLK SAR_DONE SAR_SWAP SAR_CHOP
 
 * clock and reset input buffers
 xclk_in VDD VSS CLK SAR_CLK clk_in_b bq_drv
@@ -24,6 +24,8 @@ xdrv_rst VDD VSS SAR_RAMP_RST rst rst_b bq_drv
 xdrv_step VDD VSS SAR_STEP step step_b bq_drv
 xdrv_clk VDD VSS SAR_CMP_CLK cmp_clk cmp_clk_b bq_drv
 xdrv_done VDD VSS SAR_DONE DONE done_b bq_drv
+xdrv_swap VDD VSS SAR_SWAP swap swap_b bq_drv
+xdrv_chop VDD VSS SAR_CHOP chop chop_b bq_drv
 
 * bias and trim
 xdac VDD VSS IBIAS ib ifsf d0 d1 d2 d3 d4 half d0_b d1_b d2_b d3_b d4_b half_b bq_dac

@@ -1,61 +1,259 @@
-"""Tests of the whole-circuit bench helpers that need no simulator."""
+"""Tests of the whole-circuit testbench decks and helpers."""
+
+import re
+from pathlib import Path
 
 import pytest
 
-from bunting.benches import harness, noise
+from bunting import ngspice
+from bunting.benches import forced_code, harness, noise
 from bunting.ngspice import SimulationError, figure
-from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = sorted((ROOT / "benches").glob("biquad_*.sp"))
+ANALYSES = ("op", "ac", "dc", "noise", "tran", "pz", "tf", "sens", "disto", "sp")
 
 
+def control_lines(deck):
+    text = deck.read_text()
+    block = re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)
+    assert block, f"{deck.name} has no .control block"
+    return [line.split()[0].lower() for line in block.group(1).splitlines() if line.strip()]
+
+
+def logic_outputs():
+    """Names of bunting_sar_cosim's output bits, most significant first."""
+    text = (ROOT / "rtl" / "bunting_sar_cosim.sv").read_text()
+    packed = re.search(r"assign dout = \{(.*?)\};", text, re.S).group(1)
+    names = []
+    for name in (word.strip() for word in packed.split(",")):
+        names += [f"{name}{bit}" for bit in range(4, -1, -1)] if name.startswith("code") else [name]
+    return names
+
+
+def bridge_lists(text, instance):
+    joined = re.sub(r"\n\+", " ", text)
+    line = re.search(rf"(?m)^{instance}\b(.*)$", joined).group(1)
+    return [group.split() for group in re.findall(r"\[([^\]]*)\]", line)]
+
+
+# Echoed results
 def test_results_read_echoed_lines():
-    log = "noise line\nRESULT a0 1.8\n  RESULT offset_op -2.5E-04 \nresult lower 1\n"
-    assert harness.results(log) == {"a0": 1.8, "offset_op": -2.5e-4}
+    print("reading RESULT lines among other log lines")
+    log = "noise line\nRESULT l_a0 1.8\n  RESULT hp_offset -2.5E-04 \nresult lower 1\n"
+    assert harness.results(log) == {"l_a0": 1.8, "hp_offset": -2.5e-4}
 
 
 def test_results_reject_garbled_value():
     with pytest.raises(SimulationError, match="unparsed"):
-        harness.results("RESULT a0 1.8V\n")
+        harness.results("RESULT l_a0 1.8V\n")
 
 
 def test_need_reports_missing():
-    with pytest.raises(SimulationError, match="offset_op"):
-        harness.need({"a0": 0.0}, "a0", "offset_op")
+    with pytest.raises(SimulationError, match="hp_offset"):
+        harness.need({"l_a0": 0.0}, "l_a0", "hp_offset")
+
+
+# Codes from the final levels
+def finished_levels(code=0, half=0):
+    levels = {"supply": 1.8, **{name: 1.8 * bit for name, bit in harness.FINISHED.items()}}
+    levels.update({f"sar_code{bit}": 1.8 * (code >> bit & 1) for bit in range(5)})
+    levels["sar_half"] = 1.8 * half
+    return levels
 
 
 def test_search_codes_decode_bits():
+    print("decoding polarity A 0b10110 and polarity B 0b00101")
     levels = {"supply": 1.8}
-    # polarity A reads 0b10110 = 22, polarity B 0b00101 = 5
     for bit, level in enumerate([0, 1.8, 1.8, 0, 1.8]):
-        levels[f"a{bit}"] = level
+        levels[f"l_a{bit}"] = level
     for bit, level in enumerate([1.8, 0, 1.8, 0, 0]):
-        levels[f"b{bit}"] = level
+        levels[f"l_b{bit}"] = level
     assert harness.search_codes(levels) == [22, 5]
 
 
 def test_search_codes_need_every_bit():
-    with pytest.raises(SimulationError, match="b4"):
-        harness.search_codes({"supply": 1.8, **{f"a{bit}": 0 for bit in range(5)},
-                              **{f"b{bit}": 0 for bit in range(4)}})
+    with pytest.raises(SimulationError, match="l_b4"):
+        harness.search_codes({"supply": 1.8, **{f"l_a{bit}": 0 for bit in range(5)},
+                              **{f"l_b{bit}": 0 for bit in range(4)}})
 
 
-def test_deck_holds_every_sar_pin(tmp_path, monkeypatch):
+def test_calibrated_code_decodes_bits():
+    print("decoding the calibrated code 22 with half, then 9 without")
+    assert harness.calibrated_code(finished_levels(22, 1)) == (22, 1)
+    assert harness.calibrated_code(finished_levels(9, 0)) == (9, 0)
+
+
+@pytest.mark.parametrize("pin, level", [("sar_done", 0), ("sar_chop", 1.8), ("sar_rep_en", 1.8)])
+def test_calibrated_code_refuses_unfinished(pin, level):
+    levels = finished_levels(16, 1)
+    levels[pin] = level
+    with pytest.raises(SimulationError, match=pin):
+        harness.calibrated_code(levels)
+
+
+def test_calibrated_code_needs_every_pin():
+    levels = finished_levels(16, 1)
+    del levels["sar_half"]
+    with pytest.raises(SimulationError, match="sar_half"):
+        harness.calibrated_code(levels)
+
+
+# Run folder
+def test_place_links_the_runs_files(tmp_path, monkeypatch):
+    source = tmp_path / "signoff"
+    source.mkdir()
+    (source / "header.spice").write_text("* header\n")
+    (source / "cells.spice").write_text("* cells\n")
     vvp = tmp_path / "sar.vvp"
     vvp.write_text("")
     monkeypatch.setattr(harness, "SAR_VVP", vvp)
-    text = harness.deck("header.sp", "cells.spice", "vin_source vin_source 0 0.9", "op")
-    for name in harness.HELD:
-        assert f"bhold_{name} sar_{name} 0" in text
-    assert text.count("sar_logic") == 2
+    run = tmp_path / "run"
+    run.mkdir()
+    harness.place(run, source / "header.spice", source / "cells.spice", logic=True)
+    assert (run / "header.spice").read_text() == "* header\n"
+    assert (run / "cells.spice").read_text() == "* cells\n"
+    assert (run / "bunting_sar.vvp").resolve() == vvp.resolve()
+
+    print("placing again where the files already are")
+    harness.place(source, source / "header.spice", source / "cells.spice")
+    assert not (source / "header.spice").is_symlink()
 
 
-def test_deck_needs_the_logic(tmp_path, monkeypatch):
+def test_place_needs_the_logic(tmp_path, monkeypatch):
     monkeypatch.setattr(harness, "SAR_VVP", tmp_path / "missing.vvp")
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text("")
     with pytest.raises(SimulationError, match="make cosim"):
-        harness.deck("header.sp", "cells.spice", "vin_source vin_source 0 0.9", "op")
+        harness.place(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", logic=True)
 
 
+def test_write_code(tmp_path):
+    harness.write_code(tmp_path, 29, 1)
+    assert ".param sar_code=29 sar_half=1" in (tmp_path / "code.spice").read_text()
+    for code, half in ((32, 0), (-1, 0), (16, 2)):
+        with pytest.raises(SimulationError, match="no such code"):
+            harness.write_code(tmp_path, code, half)
+
+
+def test_ibias_scale_matches_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
+    assert harness.ibias_scale({"ibias_scale": 1.0}) == 1.0
+    monkeypatch.setenv("SIGNOFF_IBIAS", "0.9")
+    assert harness.ibias_scale({"ibias_scale": 0.9}) == 0.9
+    with pytest.raises(SimulationError, match="not 0.9"):
+        harness.ibias_scale({"ibias_scale": 1.0})
+    with pytest.raises(SimulationError, match="ibias_scale"):
+        harness.ibias_scale({})
+
+
+def test_forced_code_reads_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", "29")
+    monkeypatch.delenv("SIGNOFF_HALF", raising=False)
+    assert forced_code.forced() == [29, 0]
+    monkeypatch.setenv("SIGNOFF_HALF", "1")
+    assert forced_code.forced() == [29, 1]
+    for text in ("16.5", "sixteen", ""):
+        monkeypatch.setenv("SIGNOFF_CODE", text)
+        with pytest.raises(SimulationError, match="SIGNOFF_CODE"):
+            forced_code.forced()
+    monkeypatch.delenv("SIGNOFF_CODE")
+    with pytest.raises(SimulationError, match="unset"):
+        forced_code.forced()
+
+
+# Decks
+def test_every_deck_found():
+    names = {deck.name for deck in DECKS}
+    assert {"biquad_cal.sp", "biquad_ac.sp", "biquad_noise.sp", "biquad_thd.sp", "biquad_startup.sp"} <= names
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda deck: deck.name)
+def test_deck_reads_signoff_files_in_order(deck):
+    lines = [line.split() for line in deck.read_text().splitlines()[1:] if line.strip()]
+    order = [" ".join(words[:2]) for words in lines if words[0] in (".param", ".include")]
+    print(f"{deck.name}: {order}")
+    assert order[:2] == [".param ibias=1", ".include header.spice"]
+    assert order.index(".include cells.spice") < order.index(".include spice/bunting_biquad.spice")
+    assert order.index(".include spice/bunting_biquad.spice") < order.index(".include benches/biquad_tb.spice")
+    assert not re.search(r"(?m)(^|[\s\"'=\[])/\w", deck.read_text()), "absolute path in a committed deck"
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda deck: deck.name)
+def test_logic_runs_only_a_transient(deck):
+    commands = control_lines(deck)
+    analyses = [command for command in commands if command in ANALYSES]
+    holds_logic = ".include benches/biquad_sar.spice" in deck.read_text()
+    holds_code = ".include benches/biquad_hold.spice" in deck.read_text()
+    print(f"{deck.name}: analyses {analyses}")
+    assert holds_logic != holds_code
+    if holds_logic:
+        assert analyses == ["tran"]
+    else:
+        assert "tran" not in analyses and ".include code.spice" in deck.read_text()
+
+
+def test_bridge_follows_the_logics_vector():
+    print("comparing the d_cosim vector with bunting_sar_cosim's")
+    text = (ROOT / "benches" / "biquad_sar.spice").read_text()
+    inputs, outputs = bridge_lists(text, "asar")
+    assert inputs == ["d_clk", "d_rst_n", "d_cmp"]
+    names = logic_outputs()
+    assert len(names) == 24
+    renamed = [name.replace("code_a", "a").replace("code_b", "b") for name in names]
+    assert outputs == [f"d_{name}" for name in renamed]
+    digital, analog = bridge_lists(text, "abridge_out")
+    assert digital == outputs
+    assert len(analog) == len(digital)
+
+
+def test_hold_drives_every_sar_pin():
+    print("checking that the hold drives every pin that the logic drives into the IP")
+    bridge = (ROOT / "benches" / "biquad_sar.spice").read_text()
+    _, analog = bridge_lists(bridge, "abridge_out")
+    pins = [name for name in analog if name.startswith("sar_")]
+    hold = (ROOT / "benches" / "biquad_hold.spice").read_text()
+    held = re.findall(r"(?m)^vhold_\w+ (\w+) 0 ", hold)
+    assert sorted(held) == sorted(pins)
+    assert set(harness.FINISHED) | set(harness.CODE_PINS) | {"sar_half"} == set(pins)
+    tb = re.sub(r"\n\+", " ", (ROOT / "benches" / "biquad_tb.spice").read_text())
+    instance = re.search(r"(?m)^xip (.*) bunting_biquad$", tb).group(1).split()
+    assert set(pins) <= set(instance)
+
+
+def test_hold_applies_the_code(tmp_path):
+    print("holding code 22 with half on the SAR pins in ngspice")
+    probes = [f"sar_code{bit}" for bit in range(5)] + ["sar_half", "sar_done", "sar_chop"]
+    loads = "\n".join(f"r{index} {name} 0 1meg" for index, name in enumerate(probes))
+    deck = tmp_path / "hold.sp"
+    deck.write_text(f"""hold check
+.param vdd=1.8 sar_code=22 sar_half=1
+.include {ROOT / 'benches' / 'biquad_hold.spice'}
+{loads}
+.control
+op
+{chr(10).join(f'echo RESULT {name} $&v({name})' for name in probes)}
+.endc
+.end
+""")
+    values = harness.results(ngspice.run_deck(deck, tmp_path, "hold"))
+    assert [values[f"sar_code{bit}"] for bit in range(5)] == [0, 1.8, 1.8, 0, 1.8]
+    assert values["sar_half"] == 1.8
+    assert values["sar_done"] == 1.8
+    assert values["sar_chop"] == 0
+
+
+def test_run_deck_fails_on_missing_include(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\n.include no_such_file.spice\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        ngspice.run_deck(deck, tmp_path, "broken")
+    with pytest.raises(SimulationError, match="missing deck"):
+        ngspice.run_deck(tmp_path / "none.sp", tmp_path, "none")
+
+
+# Noise breakdown and figures
 def test_noise_contributors_sorted():
     terms = noise.contributors(CASES / "noise_contributors.txt", count=3)
     assert [name for name, _ in terms] == [

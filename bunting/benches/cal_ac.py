@@ -1,4 +1,4 @@
-"""cal_ac: calibrate, then AC at the frozen code in the same ngspice run."""
+"""cal_ac: calibrate in one ngspice process, then OP and AC at the frozen code in a second."""
 
 import sys
 
@@ -6,43 +6,28 @@ import numpy as np
 
 from bunting import measure
 from bunting.benches import harness
-from bunting.ngspice import SimulationError, figure, read_table, run, signoff_env
+from bunting.ngspice import SimulationError, figure, read_table, signoff_env
 
-STOP = 70e-6
 IDLE = (60e-6, 70e-6)
 
-CONTROL = harness.calibrate_control(
-    f"{STOP * 1e6:g}u",
-    save="wrdata tran.txt v(clk) v(rst_n) v(done) i(vdd) i(vib_supply) i(vcm_source) v(hpo)-v(vcm)",
-) + harness.FREEZE + """
-op
-let offset_op = v(hpo) - v(vcm)
-echo RESULT offset_op $&offset_op
-ac dec 40 100 2meg
-let bp = v(bpo) / v(vin)
-let lpo = v(lpo) / v(vin)
-wrdata ac.txt real(bp) imag(bp) real(lpo) imag(lpo)
-"""
 
-
-def main():
-    header, netlist, folder = signoff_env()
-    text = harness.deck(header, netlist, "vin_source vin_source 0 dc 0.9 ac 1", CONTROL)
-    log = run(text, folder, "cal_ac")
-    values = harness.results(log)
-    code_a, code_b = harness.search_codes(values)
-    (offset_op,) = harness.need(values, "offset_op")
-
-    # calibration and idle current from the transient
+def calibrate(folder):
+    """Run biquad_cal.sp and return its results and the HP offset at the end of the transient."""
+    values = harness.results(harness.simulate("biquad_cal.sp", folder, "cal"))
     tran = read_table(folder / "tran.txt", 7)
-    time = tran[:, 0]
-    clock, reset_n, done = tran[:, 1], tran[:, 3], tran[:, 5]
-    supply = float(np.max(clock))
-    cycles = measure.count_cycles(time, clock, reset_n, done, supply / 2)
-    vdd_current = -measure.average(time, tran[:, 7], *IDLE)
-    bias_current = -measure.average(time, tran[:, 9], *IDLE)
-    vcm_current = abs(measure.average(time, tran[:, 11], *IDLE))
-    offset_tran = measure.average(time, tran[:, 13], *IDLE)
+    offset = measure.average(tran[:, 0], tran[:, 13], *IDLE)
+    return values, tran, offset
+
+
+def frozen_ac(folder, code, half):
+    """Run biquad_ac.sp at a code and print the pole pair and the LPO response.
+
+    Returns the HP offset at the operating point and the IBIAS scale that the deck used.
+    """
+    harness.write_code(folder, code, half)
+    values = harness.results(harness.simulate("biquad_ac.sp", folder, "ac"))
+    (offset,) = harness.need(values, "hp_offset")
+    scale = harness.ibias_scale(values)
 
     # pole pair at BP, LPO response beside it
     ac = read_table(folder / "ac.txt", 4)
@@ -53,12 +38,6 @@ def main():
     lpo_10k = measure.gain_at(freq, lpo, 10e3)
     lpo_100k = measure.gain_at(freq, lpo, 100e3)
 
-    figure("cycles", cycles)
-    figure("code_a", code_a)
-    figure("code_b", code_b)
-    figure("code", (code_a + code_b) / 2)
-    figure("trim_margin_lsb", measure.trim_margin([code_a, code_b]))
-    figure("idd_ua", 1e6 * (vdd_current + bias_current + vcm_current))
     figure("f0_khz", f0 / 1e3)
     figure("q", q)
     figure("lpo_100hz_db", 20 * np.log10(abs(measure.gain_at(freq, lpo, 100))))
@@ -66,6 +45,38 @@ def main():
     figure("lpo_1meg_db", 20 * np.log10(abs(measure.gain_at(freq, lpo, 1e6))))
     figure("lpo_rel_100k_db", 20 * np.log10(abs(lpo_100k) / abs(lpo_10k)))
     figure("lpo_rel_100k_deg", np.degrees(np.angle(lpo_100k / lpo_10k)))
+    return offset, scale
+
+
+def main():
+    header, netlist, folder = signoff_env()
+    harness.place(folder, header, netlist, logic=True)
+
+    # calibrating transient, the logic's process
+    values, tran, offset_tran = calibrate(folder)
+    code_a, code_b = harness.search_codes(values)
+    code, half = harness.calibrated_code(values)
+    figure("ibias_scale", harness.ibias_scale(values))
+
+    # cycles and idle current
+    time = tran[:, 0]
+    clock, reset_n, done = tran[:, 1], tran[:, 3], tran[:, 5]
+    supply = float(np.max(clock))
+    cycles = measure.count_cycles(time, clock, reset_n, done, supply / 2)
+    vdd_current = -measure.average(time, tran[:, 7], *IDLE)
+    bias_current = -measure.average(time, tran[:, 9], *IDLE)
+    vcm_current = abs(measure.average(time, tran[:, 11], *IDLE))
+
+    figure("cycles", cycles)
+    figure("code_a", code_a)
+    figure("code_b", code_b)
+    figure("code", (code_a + code_b) / 2)
+    figure("half", half)
+    figure("trim_margin_lsb", measure.trim_margin([code_a, code_b]))
+    figure("idd_ua", 1e6 * (vdd_current + bias_current + vcm_current))
+
+    # frozen code, a second process with the same header and netlist
+    offset_op, _ = frozen_ac(folder, code, half)
     figure("offset_tran_mv", 1e3 * offset_tran)
     figure("offset_op_mv", 1e3 * offset_op)
     figure("draw_diff_mv", 1e3 * (offset_tran - offset_op))

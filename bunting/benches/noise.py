@@ -1,21 +1,11 @@
-"""noise: calibrate, then .noise of LPO at the frozen code (a .noise estimate)."""
+"""noise: calibrate in one ngspice process, then .noise of LPO at the frozen code in a second."""
 
 import re
 import sys
 
-import numpy as np
-
 from bunting import measure
-from bunting.benches import harness
-from bunting.ngspice import SimulationError, figure, read_table, run, signoff_env
-
-CONTROL = harness.calibrate_control("55u") + harness.FREEZE + """
-noise v(lpo) vin_source dec 20 100 1meg 1
-setplot noise1
-wrdata density.txt onoise_spectrum
-setplot noise2
-print all > contributors.txt
-"""
+from bunting.benches import cal_ac, harness
+from bunting.ngspice import SimulationError, figure, read_table, signoff_env
 
 _LINE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 
@@ -34,9 +24,19 @@ def contributors(path, count=12):
 
 def main():
     header, netlist, folder = signoff_env()
-    text = harness.deck(header, netlist, "vin_source vin_source 0 dc 0.9 ac 1", CONTROL)
-    run(text, folder, "noise")
+    harness.place(folder, header, netlist, logic=True)
 
+    # calibrating transient, the logic's process
+    values, _, offset_tran = cal_ac.calibrate(folder)
+    code, half = harness.calibrated_code(values)
+    figure("ibias_scale", harness.ibias_scale(values))
+    print(f"calibrated to code {code} with half {half}", flush=True)
+
+    # frozen code, a second process with the same header and netlist
+    harness.write_code(folder, code, half)
+    values = harness.results(harness.simulate("biquad_noise.sp", folder, "noise"))
+    (offset_op,) = harness.need(values, "hp_offset")
+    harness.ibias_scale(values)
     density = read_table(folder / "density.txt", 1)
     noise = measure.integrate_noise(density[:, 0], density[:, 1], 100, 1e6)
 
@@ -45,6 +45,7 @@ def main():
         print(f"  {name}  {value * 1e6:.1f}")
     print("vn_uvrms is a .noise estimate at the frozen code: devices are silent in transient")
     figure("vn_uvrms", noise * 1e6)
+    figure("draw_diff_mv", 1e3 * (offset_tran - offset_op))
 
 
 if __name__ == "__main__":

@@ -6,28 +6,16 @@ import numpy as np
 
 from bunting import measure
 from bunting.benches import harness
-from bunting.ngspice import SimulationError, figure, read_table, run, signoff_env
+from bunting.ngspice import SimulationError, figure, read_table, signoff_env
 
-SUPPLY_RAMP = 10e-6
-RESET_RELEASE = 15e-6
-TONE_START = 65e-6
 WINDOW = (165e-6, 265e-6)
-
-CONTROL = harness.calibrate_control(f"{WINDOW[1] * 1e6:g}u", max_step="20n") + """
-wrdata tones.txt v(lpo) v(vin) v(clk) v(rst_n) v(done)
-"""
 
 
 def main():
     header, netlist, folder = signoff_env()
-    # two tones in series, so the 1 kOhm source resistor takes their sum
-    source = (
-        f"vin_source vin_low 0 dc 0.9 sin(0.9 10m 10k {TONE_START})\n"
-        f"vin_high vin_source vin_low sin(0 10m 1meg {TONE_START})"
-    )
-    text = harness.deck(header, netlist, source, CONTROL,
-                        supply_ramp=SUPPLY_RAMP, reset_release=RESET_RELEASE)
-    run(text, folder, "startup")
+    harness.place(folder, header, netlist, logic=True)
+    values = harness.results(harness.simulate("biquad_startup.sp", folder, "startup"))
+    figure("ibias_scale", harness.ibias_scale(values))
 
     data = read_table(folder / "tones.txt", 5)
     time = data[:, 0]

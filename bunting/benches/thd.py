@@ -1,23 +1,22 @@
-"""thd: calibrate, then a 50 mVpp 10 kHz tone; THD of LPO by FFT."""
+"""thd: calibrate, then a 50 mVpp 10 kHz tone in the same transient; THD of LPO by FFT."""
 
 import sys
 
 from bunting import measure
 from bunting.benches import harness
-from bunting.ngspice import SimulationError, figure, read_table, run, signoff_env
+from bunting.ngspice import SimulationError, figure, read_table, signoff_env
 
-TONE_START = 50e-6
 WINDOW = (150e-6, 350e-6)
-
-CONTROL = harness.calibrate_control(f"{WINDOW[1] * 1e6:g}u", max_step="100n") + """
-wrdata tone.txt v(lpo) v(vin)
-"""
 
 
 def main():
     header, netlist, folder = signoff_env()
-    source = f"vin_source vin_source 0 dc 0.9 sin(0.9 25m 10k {TONE_START})"
-    run(harness.deck(header, netlist, source, CONTROL), folder, "thd")
+    harness.place(folder, header, netlist, logic=True)
+    values = harness.results(harness.simulate("biquad_thd.sp", folder, "thd"))
+    figure("ibias_scale", harness.ibias_scale(values))
+    supply, done = harness.need(values, "supply", "done")
+    if done < supply / 2:
+        raise SimulationError("DONE is low at the end of the run: the calibration never finished")
 
     tone = read_table(folder / "tone.txt", 2)
     time = tone[:, 0]
