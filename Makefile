@@ -40,7 +40,7 @@ bench: all
 
 # Hold the SAR pins at CODE and HALF without calibrating, and print f0 and Q
 forced_code: all
-	signoff sim benches/forced_code.toml forced_code --corner $(CORNER) --samples 0 \
+	signoff sim offline/forced_code.toml forced_code --corner $(CORNER) --samples 0 \
 	  --at code=$(CODE) --at half=$(HALF) --out build/signoff/forced_code/$(CORNER)_$(CODE)_$(HALF)
 
 # Run the whole sign-off
@@ -56,3 +56,6 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# Runs outside CI
+include offline/offline.mk

@@ -1,4 +1,5 @@
 * bq_core and bq_dac transconductance, trim range and output resistance
+.param ibias=1
 .param code=16 half=1
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
@@ -12,10 +13,14 @@ vsup vdd 0 {vdd}
 vcore vdd vddc 0
 vdac vdd vddd 0
 
-* PTAT bias current, 0.5 uA at 27 C
+* PTAT bias current, 0.5 uA at 27 C, scaled by ibias
 vbsup vdd vddb 0
-bbias vddb ibias i=0.5u*(temper+273.15)/300.15
+bbias vddb ibias i={ibias}*0.5u*(temper+273.15)/300.15
 rbias vddb ibias 100meg
+
+* MIM capacitance against its typical value, for the gm target
+vcap capscale 0 {sw_cap_mim_ca/2e-15}
+rcap capscale 0 1meg
 
 * code pins
 vd0 d0 0 {vdd*b0}
@@ -37,20 +42,27 @@ vfsf ifsf 0 {vdd-0.9}
 xdac vddd 0 ibias iout ifsf d0 d1 d2 d3 d4 half d0_b d1_b d2_b d3_b d4_b half_b bq_dac
 vidac iout ib 0
 
-* core nodes held at VCM, replica off
+* core nodes held at VCM, replica off, switches in their idle state
 vvcm vcm 0 {vcm}
 vhp hp 0 {vcm}
 vbp bp 0 {vcm}
 vlp lp 0 {vcm}
+vramp ramp 0 {vcm}
 vt1 t1 0 {vcm-vs}
 vt2 t2 0 {vcm-1.257*vs}
 vren rep_en 0 0
 vrenb rep_en_b 0 {vdd}
 vpol pol 0 0
 vpolb pol_b 0 {vdd}
+vswap swap 0 0
+vswapb swap_b 0 {vdd}
+vchop chop 0 0
+vchopb chop_b 0 {vdd}
+vstep step 0 0
+vstepb step_b 0 {vdd}
 vrst rst 0 0
 vrstb rst_b 0 {vdd}
-xcore vddc 0 vcm hp bp lp ib ramp t1 t2 rep_en rep_en_b pol pol_b rst rst_b bq_core
+xcore vddc 0 vcm hp bp lp ib ramp t1 t2 rep_en rep_en_b pol pol_b swap swap_b chop chop_b step step_b rst rst_b bq_core
 
 .control
 set num_threads=1
@@ -67,6 +79,7 @@ let ifsf = vector(1)*0
 let rout_bp = vector(1)*0
 let rout_hp = vector(1)*0
 let rout_lp = vector(1)*0
+let capscale = vector(1)*0
 
 * sweep every code with HALF set
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -77,6 +90,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   op
   let idac[k] = i(vidac)
   let idd[k] = i(vcore)
+  let capscale[0] = v(capscale)
   destroy all
   dc vhp 0.899 0.901 2m
   let gm1[k] = -(i(vbp)[1]-i(vbp)[0])/dv
@@ -114,6 +128,8 @@ dc vlp 0.899 0.901 2m
 let rout_lp[0] = dv/(-(i(vlp)[1]-i(vlp)[0]))
 
 * steps, span and gm ratio over all codes
+* gm target 2 pi 100 kHz C1, with C1 of 5 pF moved by the cap corner
+let target = 2*pi*100k*5p*capscale[0]
 let step_max = (idac[0]-idac_half0)/idac_half0
 let ratio_dev = 0
 let code_gm = -1
@@ -124,9 +140,9 @@ repeat 31
     let step_max = abs(step)
   end
   if code_gm < 0
-    if gm1[n+1] >= 3.14u
-      if gm1[n] < 3.14u
-        let code_gm = n + (3.14u-gm1[n])/(gm1[n+1]-gm1[n])
+    if gm1[n+1] >= target
+      if gm1[n] < target
+        let code_gm = n + (target-gm1[n])/(gm1[n+1]-gm1[n])
       end
     end
   end
@@ -145,6 +161,9 @@ let half_step = (idac[0]-idac_half0)/idac_half0
 let gm1_us = gm1[16]*1e6
 let gm2_us = gm2[16]*1e6
 let gm2m_us = gm2m[16]*1e6
+let gm2_ratio_pct = (gm2[16]/gm1[16]-1)*100
+let gm2m_ratio_pct = (gm2m[16]/gm1[16]-1)*100
+let target_us = target*1e6
 let dac_span = idac[31]/idac[0]
 let dac_step_pct = step_max*100
 let dac_half_step_pct = half_step*100
@@ -167,9 +186,12 @@ let ifsf_ua = ifsf*1e6
 echo "gm1_us = $&gm1_us"
 echo "gm2_us = $&gm2_us"
 echo "gm2m_us = $&gm2m_us"
+echo "gm2_ratio_pct = $&gm2_ratio_pct"
+echo "gm2m_ratio_pct = $&gm2m_ratio_pct"
 echo "gm1_13_us = $&gm1_13_us"
 echo "gm1_0_us = $&gm1_0_us"
 echo "gm1_31_us = $&gm1_31_us"
+echo "gm_target_us = $&target_us"
 echo "gm_ratio_dev_pct = $&gm_ratio_dev_pct"
 echo "dac_span = $&dac_span"
 echo "dac_step_pct = $&dac_step_pct"
@@ -188,7 +210,7 @@ echo "rout_lp_mohm = $&rout_lp_mohm"
 if code_gm >= 0
   echo "code_at_gm = $&code_gm"
 else
-  echo "gm of 3.14 uS lies outside the code range"
+  echo "gm target lies outside the code range"
 end
 .endc
 .end

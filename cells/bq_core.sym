@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-P 4 5 -60 -20 60 -20 60 320 -60 320 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 440 -60 440 -60 -20 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDD dir=inout}
 L 4 60 0 80 0 {}
 T {VDD} 55 -6 0 1 0.2 0.2 {}
@@ -51,11 +51,29 @@ T {POL} -55 234 0 0 0.2 0.2 {}
 B 5 -82.5 257.5 -77.5 262.5 {name=POL_B dir=in}
 L 4 -80 260 -60 260 {}
 T {POL_B} -55 254 0 0 0.2 0.2 {}
-B 5 -82.5 277.5 -77.5 282.5 {name=RST dir=in}
+B 5 -82.5 277.5 -77.5 282.5 {name=SWAP dir=in}
 L 4 -80 280 -60 280 {}
-T {RST} -55 274 0 0 0.2 0.2 {}
-B 5 -82.5 297.5 -77.5 302.5 {name=RST_B dir=in}
+T {SWAP} -55 274 0 0 0.2 0.2 {}
+B 5 -82.5 297.5 -77.5 302.5 {name=SWAP_B dir=in}
 L 4 -80 300 -60 300 {}
-T {RST_B} -55 294 0 0 0.2 0.2 {}
+T {SWAP_B} -55 294 0 0 0.2 0.2 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=CHOP dir=in}
+L 4 -80 320 -60 320 {}
+T {CHOP} -55 314 0 0 0.2 0.2 {}
+B 5 -82.5 337.5 -77.5 342.5 {name=CHOP_B dir=in}
+L 4 -80 340 -60 340 {}
+T {CHOP_B} -55 334 0 0 0.2 0.2 {}
+B 5 -82.5 357.5 -77.5 362.5 {name=STEP dir=in}
+L 4 -80 360 -60 360 {}
+T {STEP} -55 354 0 0 0.2 0.2 {}
+B 5 -82.5 377.5 -77.5 382.5 {name=STEP_B dir=in}
+L 4 -80 380 -60 380 {}
+T {STEP_B} -55 374 0 0 0.2 0.2 {}
+B 5 -82.5 397.5 -77.5 402.5 {name=RST dir=in}
+L 4 -80 400 -60 400 {}
+T {RST} -55 394 0 0 0.2 0.2 {}
+B 5 -82.5 417.5 -77.5 422.5 {name=RST_B dir=in}
+L 4 -80 420 -60 420 {}
+T {RST_B} -55 414 0 0 0.2 0.2 {}
 T {@symname} -40 -35 0 0 0.3 0.3 {}
 T {@name} -40 -55 0 0 0.2 0.2 {}

@@ -31,7 +31,7 @@ xdrv_chop VDD VSS SAR_CHOP chop chop_b bq_drv
 xdac VDD VSS IBIAS ib ifsf d0 d1 d2 d3 d4 half d0_b d1_b d2_b d3_b d4_b half_b bq_dac
 
 * VDTA with replica
-xcore VDD VSS VCM HPO BPO lp ib ramp t1 t2 en en_b pol pol_b rst rst_b bq_core
+xcore VDD VSS VCM HPO BPO lp ib ramp t1 t2 en en_b pol pol_b swap swap_b chop chop_b step step_b rst rst_b bq_core
 
 * calibration reference and comparator
 * The reference is sampled while the ramp is reset, and the step reaches the
@@ -50,8 +50,8 @@ xc3 BPO VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * replica ramp and sampled reference, drawn beside C1
 * Crep is 1.6% larger than C1 for the pair gates that load HP and BP but not
 * the ramp. Cref equals Crep so that the comparator's kickback cancels.
-xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50.8
-xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50.8
+xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
+xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 
 * Q setting resistor and DC path of the LP node
 xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=193

@@ -6,10 +6,12 @@ from schematic import Schematic, symbol
 ROOT = str(Path(__file__).resolve().parents[1]) + "/"
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("VCM", "in"), ("HP", "inout"), ("BP", "inout"),
          ("LP", "inout"), ("IB", "in"), ("RAMP", "inout"), ("T1", "in"), ("T2", "in"),
-         ("REP_EN", "in"), ("REP_EN_B", "in"), ("POL", "in"), ("POL_B", "in"), ("RST", "in"), ("RST_B", "in")]
+         ("REP_EN", "in"), ("REP_EN_B", "in"), ("POL", "in"), ("POL_B", "in"),
+         ("SWAP", "in"), ("SWAP_B", "in"), ("CHOP", "in"), ("CHOP_B", "in"),
+         ("STEP", "in"), ("STEP_B", "in"), ("RST", "in"), ("RST_B", "in")]
 
-PAIR = dict(model="nfet_01v8_lvt", w=2.5, l=20)
-TAIL = dict(model="nfet_01v8", w=3, l=12)
+PAIR = dict(model="nfet_01v8_lvt", w=1.25, l=20)
+TAIL = dict(model="nfet_01v8", w=2.5, l=20)
 LOAD = dict(model="pfet_01v8_lvt", w=1, l=12)
 CASC = dict(model="pfet_01v8_lvt", w=2, l=1)
 HALFP = dict(model="pfet_01v8_lvt", w=0.5, l=16)
@@ -19,6 +21,8 @@ BIASP = dict(model="pfet_01v8_lvt", w=0.5, l=8)
 BIASN = dict(model="nfet_01v8", w=1.5, l=12)
 SWN = dict(model="nfet_01v8_lvt", w=1, l=0.5)
 SWP = dict(model="pfet_01v8_lvt", w=1, l=0.35)
+XN = dict(model="nfet_01v8", w=0.5, l=0.15)
+XP = dict(model="pfet_01v8_lvt", w=0.5, l=0.35)
 SINK = dict(model="nfet_01v8_lvt", w=1, l=2)
 DEGEN = dict(model="res_high_po_0p35", w=0.35, l=750)
 COPY = dict(model="pfet_01v8_lvt", w=0.5, l=6)
@@ -32,109 +36,158 @@ s.ports(PORTS)
 fet = s.device
 
 
-# Bias
-s.text(0, -760, "Tail bias and load cascode bias", 0.35)
-fet("MB0", TAIL, 0, -600, "IB", "IB", "VSS",
-    "reference diode for every tail, same device as the tails; W/L 0.25 at 0.46 uA keeps Vdsat near 0.2 V")
-fet("MB1", BIASN, 0, -400, "VBPC", "IB", "VSS", "half the tail current for the cascode bias")
-fet("MB2", BIASP, 0, -200, "VBPC", "VBPC", "VDD",
-    "W/L 1/16 sets VBPC about 0.2 V below the cascode gates' need, so the load sources keep 0.2 V Vsd")
-fet("MB3", BIASN, 0, 0, "SB", "IB", "VSS", "sinks both branches of the NMOS cascode bias")
-fet("MB4", PAIR, 0, 200, "VDD", "VCM", "SB", "pair device as a follower: SB tracks the pair sources")
-fet("MB5", HALFP, 0, 400, "VBNC", "VBPC", "VDD", "half of MB2's current into the level shift")
-fet("MB6", SHIFT, 0, 600, "VBNC", "VBNC", "SB",
-    "lvt at W/L 1/40: its Vgs exceeds the cascodes' by about 0.25 V, the pair drain-source voltage")
-
-
-def stage(prefix, x, tail_gate, diode_gate, out_gate, out, title):
-    s.text(x, -760, title, 0.35)
-    tail, diode, top_a, top_b = f"S{prefix}", f"A{prefix}", f"C{prefix}A", f"C{prefix}B"
-    fet(f"MT{prefix}", TAIL, x, 250, tail, tail_gate, "VSS",
-        "3 x 12 um for tail matching (36 um2); Vds about 0.26 V at ss_cold")
-    fet(f"MI{prefix}A", PAIR, x, 100, f"D{prefix}A", diode_gate, tail,
-        "lvt for headroom, IC about 2.5 at 0.23 uA so the replica step compresses under 1%; 50 um2 for offset and flicker")
-    fet(f"MI{prefix}B", PAIR, x + 300, 100, f"D{prefix}B", out_gate, tail, "same as the diode side")
-    fet(f"MN{prefix}A", NCAS, x, -50, diode, "VBNC", f"D{prefix}A",
-        "pair cascode, wide lvt in weak inversion for a small Vgs")
-    fet(f"MN{prefix}B", NCAS, x + 300, -50, out, "VBNC", f"D{prefix}B",
-        "lifts the output resistance from 48 MOhm to the PMOS side's")
-    fet(f"MC{prefix}A", CASC, x, -220, diode, "VBPC", top_a, "load cascode, short L is enough")
-    fet(f"MC{prefix}B", CASC, x + 300, -220, out, "VBPC", top_b, "load cascode")
-    fet(f"ML{prefix}A", LOAD, x, -400, top_a, diode, "VDD",
-        "1/12 lvt: less gm than 2/12 for less noise; 12 um2 for mirror matching")
-    fet(f"ML{prefix}B", LOAD, x + 300, -400, top_b, diode, "VDD", "same as the diode side")
-    s.cap(f"CW{prefix}", x + 600, -300, "5f", diode, "VSS", "wire load")
-
-
-stage("1", 600, "IB", "VCM", "HP", "BP", "Stage 1: Iz = gm1 (VCM - HP) into BP")
-
-
-def source(name, x, gate, out, note=None):
-    fet(f"ML{name}", COPY, x, -400, f"C{name}", gate, "VDD", note)
-    fet(f"MC{name}", CASC, x, -220, out, "VBPC", f"C{name}")
-
-
-def sink(name, x, gate, out, note=None):
-    fet(f"MG{name}", NCAS, x, 400, out, "VBNC", f"E{name}")
-    fet(f"MK{name}", SINK, x, 550, f"E{name}", gate, f"R{name}", note)
-    s.res(f"RK{name}", DEGEN, x, 700, f"R{name}", "VSS", "VSS",
-          None if note is None else "0.75 MOhm, about 0.17 V at tt: more would push KB into the PMOS cascode above it at ss_hot and high codes")
-
-
-# Stage 2, one pair for both outputs
-s.text(1600, -760, "Stage 2: X+ = gm2 (BP - VCM) into HP, X- = -gm2 (BP - VCM) into LP", 0.35)
-fet("MT2", TAIL, 1600, 250, "S2", "IB", "VSS", "same tail as stage 1, so gm2 = gm1")
-fet("MI2A", PAIR, 1600, 100, "D2A", "BP", "S2",
-    "one pair drives both outputs, so its noise reaches HP and LP correlated and cancels at LP below f0")
-fet("MI2B", PAIR, 1900, 100, "D2B", "VCM", "S2")
-fet("MN2A", NCAS, 1600, -50, "A2", "VBNC", "D2A")
-fet("MN2B", NCAS, 1900, -50, "B2", "VBNC", "D2B")
-source("2A", 1600, "A2", "A2",
-       "0.5/6 lvt: the gm of 1/12 on a quarter of the gate area keeps the X+ lag at 100 kHz near 4 degrees")
-source("2B", 1900, "B2", "B2", "same as the A side")
-source("HP", 2200, "A2", "HP")
-source("LP", 2500, "B2", "LP")
-source("KB", 2800, "B2", "KB")
-source("KA", 3100, "A2", "KA")
-sink("KB", 2800, "KB", "KB",
-     "1/2 lvt, degenerated, so that its noise current is a fraction of the pair's")
-sink("KA", 3100, "KA", "KA")
-sink("HP", 2200, "KB", "HP")
-sink("LP", 2500, "KA", "LP")
-s.cap("CW2A", 3400, -300, "10f", "A2", "VSS", "wire load")
-s.cap("CW2B", 3400, -150, "10f", "B2", "VSS", "wire load")
-stage("4", 3900, "NTR", "PR", "NR", "RAMP", "Replica of stage 1 into RAMP")
-
-
 def gate(prefix, x, y, a, b, on, off, n=SWN, p=SWP, note=None):
     fet(f"{prefix}N", n, x, y, a, on, b, note)
     fet(f"{prefix}P", p, x + 300, y, a, off, b)
 
 
-# Replica switches
-s.text(5400, -760, "Replica enable, polarity and reset switches", 0.35)
-gate("MEN", 5400, -600, "IB", "NTR", "REP_EN", "REP_EN_B", note="gate switch only, it carries no current")
-fet("MOFF", SWN, 5400, -400, "NTR", "REP_EN_B", "VSS", "pulls the replica tail gate low when off")
-gate("MPV", 5400, -200, "PR", "VCM", "POL_B", "POL", note="polarity switches drive gates only")
-gate("MPT", 5400, 0, "PR", "T1", "POL", "POL_B")
-gate("MNT", 5400, 200, "NR", "T1", "POL_B", "POL")
-gate("MNV", 5400, 400, "NR", "VCM", "POL", "POL_B")
-gate("MRS", 6200, -600, "RAMP", "RS", "RST", "RST_B", RAMPN, RAMPP,
-     note="2 um lvt pair: its charge lands on RAMP when the reset opens, and only the replica offset flows through it")
-gate("MRT", 6200, -400, "RS", "T2", "POL_B", "POL", RSN, RSP)
-gate("MRV", 6200, -200, "RS", "VCM", "POL", "POL_B", RSN, RSP)
+# Bias
+s.text(0, -760, "Tail bias and cascode bias", 0.35)
+fet("MB0A", TAIL, 0, -600, "IB", "IB", "VSS",
+    "reference diode, two tail units: every pair tail is one unit and carries IB/2")
+fet("MB0B", TAIL, 300, -600, "IB", "IB", "VSS")
+fet("MB1", BIASN, 0, -400, "VBPC", "IB", "VSS", "half the tail current for the cascode bias")
+fet("MB2", BIASP, 0, -200, "VBPC", "VBPC", "VDD",
+    "W/L 1/16 sets VBPC about 0.2 V below the cascode gates' need, so the load sources keep 0.2 V Vsd")
+fet("MB3", BIASN, 0, 0, "SB", "IB", "VSS", "sinks both branches of the NMOS cascode bias")
+fet("MB4A", PAIR, 0, 200, "VDD", "VCM", "SB", "two pair devices as a follower at the pairs' density: SB tracks the pair sources")
+fet("MB4B", PAIR, 300, 200, "VDD", "VCM", "SB")
+fet("MB5", HALFP, 0, 400, "VBNC", "VBPC", "VDD", "half of MB2's current into the level shift")
+fet("MB6", SHIFT, 0, 600, "VBNC", "VBNC", "SB",
+    "lvt at W/L 1/40: its Vgs exceeds the cascodes' by about 0.25 V, the pair drain-source voltage")
+
+
+def quad(prefix, x, inp, inn, tail_gate, node_p, node_n, notes=False):
+    """Two pairs with swapped inputs and crosswise drains: node_p takes both inp devices."""
+    for index, (name, drain, gate_net, source) in enumerate(
+            [("A1", node_p, inp, "A"), ("A2", node_n, inn, "A"), ("B1", node_n, inn, "B"), ("B2", node_p, inp, "B")]):
+        fet(f"MI{prefix}{name}", PAIR, x + 300 * index, 100, drain, gate_net, f"S{prefix}{source}",
+            "lvt, IC about 2.5 at 0.12 uA so that the 22 mV step compresses gm under 1%; A1 B2 and A2 B1 sit on common centroids"
+            if notes and index == 0 else None)
+    fet(f"MT{prefix}A", TAIL, x, 250, f"S{prefix}A", tail_gate, "VSS",
+        "one tail unit per pair, 50 um2 for matching; Vds about 0.26 V at ss_cold" if notes else None)
+    fet(f"MT{prefix}B", TAIL, x + 600, 250, f"S{prefix}B", tail_gate, "VSS")
+
+
+def stage1(prefix, x, inputs, tail_gate, straight, crossed, window, out, dump, title, notes=False):
+    """Stage 1 or its replica: quad, drain and mirror crossbars, output steering."""
+    s.text(x, -760, title, 0.35)
+    inp, inn = f"P{prefix}", f"N{prefix}"
+    dp, dn, kp, kn = f"D{prefix}P", f"D{prefix}N", f"K{prefix}P", f"K{prefix}N"
+    ma, mb, qa, qb = f"M{prefix}A", f"M{prefix}B", f"Q{prefix}A", f"Q{prefix}B"
+    diode, node = f"G{prefix}", f"O{prefix}"
+    straight_n, crossed_n = straight
+    straight_p, crossed_p = crossed_n, straight_n
+
+    # input switches
+    (p_on, p_off), (n_on, n_off) = inputs
+    gate(f"MV{prefix}", x + 1200, -600, inp, "VCM", *p_on)
+    gate(f"MU{prefix}", x + 1200, -450, inp, p_off[0], *p_off[1:])
+    gate(f"MW{prefix}", x + 1200, -300, inn, n_on[0], *n_on[1:])
+    gate(f"MZ{prefix}", x + 1200, -150, inn, "VCM", *n_off)
+
+    # mirror load and its crossbar
+    fet(f"ML{prefix}A", LOAD, x, -600, ma, diode, "VDD",
+        "1/12 lvt: a mirror pole near 2.5 MHz, which a larger device would pull into the filter band" if notes else None)
+    fet(f"ML{prefix}B", LOAD, x + 300, -600, mb, diode, "VDD")
+    fet(f"MY{prefix}1", XP, x, -450, qa, straight_p, ma,
+        "mirror crossbar: the diode and output devices trade places when chopped" if notes else None)
+    fet(f"MY{prefix}2", XP, x + 300, -450, qb, straight_p, mb)
+    fet(f"MY{prefix}3", XP, x + 600, -450, qb, crossed_p, ma)
+    fet(f"MY{prefix}4", XP, x + 900, -450, qa, crossed_p, mb)
+    fet(f"MC{prefix}A", CASC, x, -300, diode, "VBPC", qa, "load cascode, short L is enough" if notes else None)
+    fet(f"MC{prefix}B", CASC, x + 300, -300, node, "VBPC", qb)
+
+    # pair cascodes and drain crossbar
+    fet(f"MN{prefix}P", NCAS, x, -150, diode, "VBNC", kp,
+        "pair cascode, wide lvt in weak inversion for a small Vgs" if notes else None)
+    fet(f"MN{prefix}N", NCAS, x + 300, -150, node, "VBNC", kn)
+    fet(f"MX{prefix}1", XN, x, -20, kp, straight_n, dp,
+        "drain crossbar between nodes at nearly equal voltage, so little charge moves" if notes else None)
+    fet(f"MX{prefix}2", XN, x + 300, -20, kn, straight_n, dn)
+    fet(f"MX{prefix}3", XN, x + 600, -20, kn, crossed_n, dp)
+    fet(f"MX{prefix}4", XN, x + 900, -20, kp, crossed_n, dn)
+
+    quad(prefix, x, inp, inn, tail_gate, dp, dn, notes)
+
+    # output steering
+    gate(f"MO{prefix}", x + 1200, 50, node, out, *window)
+    gate(f"MH{prefix}", x + 1200, 200, node, dump, window[1], window[0])
+
+    for index, net in enumerate([dp, dn, kp, kn, ma, mb, qa, qb]):
+        s.cap(f"CW{prefix}{index}", x + 1900, -600 + 120 * index, "2f", net, "VSS",
+              "wire load, crossbar node" if notes and index == 0 else None)
+    for index, net in enumerate([diode, node, inp, inn]):
+        s.cap(f"CW{prefix}{index + 8}", x + 2200, -600 + 120 * index, "5f", net, "VSS", "wire load")
+
+
+# Stage 1, with the replica's switches held in their straight state
+stage1("1", 600, [(("VDD", "VSS"), ("HP", "VSS", "VDD")), (("HP", "VDD", "VSS"), ("VSS", "VDD"))],
+       "IB", ("VDD", "VSS"), ("VSS", "VDD"), ("VDD", "VSS"), "BP", "VCM",
+       "Stage 1: Iz = gm1 (VCM - HP) into BP", notes=True)
+
+
+def source(name, x, gate_net, out, note=None):
+    fet(f"ML{name}", COPY, x, -600, f"C{name}", gate_net, "VDD", note)
+    fet(f"MC{name}", CASC, x, -420, out, "VBPC", f"C{name}")
+
+
+def sink(name, x, gate_net, out, note=None):
+    fet(f"MG{name}", NCAS, x, 400, out, "VBNC", f"E{name}")
+    fet(f"MK{name}", SINK, x, 550, f"E{name}", gate_net, f"R{name}", note)
+    s.res(f"RK{name}", DEGEN, x, 700, f"R{name}", "VSS", "VSS",
+          None if note is None else "0.75 MOhm, about 0.17 V at tt: more would push KB into the PMOS cascode above it at ss_hot and high codes")
+
+
+# Stage 2, one quad for both outputs
+x2 = 3600
+s.text(x2, -760, "Stage 2: X+ = gm2 (BP - VCM) into HP, X- = -gm2 (BP - VCM) into LP", 0.35)
+quad("2", x2, "BP", "VCM", "IB", "D2A", "D2B")
+fet("MN2A", NCAS, x2, -150, "A2", "VBNC", "D2A",
+    "one quad drives both outputs, so its noise reaches HP and LP correlated and cancels at LP below f0")
+fet("MN2B", NCAS, x2 + 300, -150, "B2", "VBNC", "D2B")
+source("2A", x2 + 1200, "A2", "A2",
+       "0.5/6 lvt: the gm of 1/12 on a quarter of the gate area keeps the X+ lag at 100 kHz near 4 degrees")
+source("2B", x2 + 1500, "B2", "B2", "same as the A side")
+source("HP", x2 + 1800, "A2", "HP")
+source("LP", x2 + 2100, "B2", "LP")
+source("KB", x2 + 2400, "B2", "KB")
+source("KA", x2 + 2700, "A2", "KA")
+sink("KB", x2 + 2400, "KB", "KB",
+     "1/2 lvt, degenerated, so that its noise current is a fraction of the pair's")
+sink("KA", x2 + 2700, "KA", "KA")
+sink("HP", x2 + 1800, "KB", "HP")
+sink("LP", x2 + 2100, "KA", "LP")
+s.cap("CW2A", x2 + 3000, -600, "10f", "A2", "VSS", "wire load")
+s.cap("CW2B", x2 + 3000, -450, "10f", "B2", "VSS", "wire load")
+
+# Replica of stage 1
+x3 = 7500
+stage1("R", x3, [(("SWAP_B", "SWAP"), ("T1", "SWAP", "SWAP_B")), (("T1", "SWAP_B", "SWAP"), ("SWAP", "SWAP_B"))],
+       "NTR", ("CHOP_B", "CHOP"), ("CHOP", "CHOP_B"), ("STEP", "STEP_B"), "RAMP", "RS",
+       "Replica of stage 1 into RAMP, chopped at mid-window")
+gate("MEN", x3 + 2600, 100, "IB", "NTR", "REP_EN", "REP_EN_B", note="gate switch only, it carries no current")
+fet("MOFF", SWN, x3 + 2600, 250, "NTR", "REP_EN_B", "VSS", "pulls the replica tail gates low when off")
+
+# Ramp reset
+x4 = 10800
+s.text(x4, -760, "Ramp reset; the replica's output waits on RS outside the window", 0.35)
+gate("MRS", x4, -600, "RAMP", "RS", "RST", "RST_B", RAMPN, RAMPP,
+     note="2 um lvt pair: its charge lands on RAMP when the reset opens")
+gate("MRT", x4, -400, "RS", "T2", "POL_B", "POL", RSN, RSP)
+gate("MRV", x4, -200, "RS", "VCM", "POL", "POL_B", RSN, RSP)
 
 # Wire loads
-s.text(6200, 0, "Wire loads", 0.35)
-s.cap("CWHP", 6200, 100, "20f", "HP", "VSS", "wire load, HP runs from stage 2 to stage 1")
-s.cap("CWBP", 6200, 250, "30f", "BP", "VSS", "wire load, BP runs from stage 1 to stage 2")
-s.cap("CWLP", 6200, 400, "20f", "LP", "VSS", "wire load")
-s.cap("CWIB", 6600, 100, "30f", "IB", "VSS", "wire load, tail bias line across the block")
-s.cap("CWVB", 6600, 250, "20f", "VBPC", "VSS", "wire load, cascode bias line")
-s.cap("CWRA", 6600, 400, "10f", "RAMP", "VSS", "wire load")
-s.cap("CWRS", 7000, 100, "5f", "RS", "VSS", "wire load")
-s.cap("CWNT", 7000, 250, "10f", "NTR", "VSS", "wire load")
-s.cap("CWNC", 7000, 400, "20f", "VBNC", "VSS", "wire load, cascode bias line")
+s.text(x4, 0, "Wire loads", 0.35)
+s.cap("CWHP", x4, 100, "20f", "HP", "VSS", "wire load, HP runs from stage 2 to stage 1")
+s.cap("CWBP", x4, 250, "30f", "BP", "VSS", "wire load, BP runs from stage 1 to stage 2")
+s.cap("CWLP", x4, 400, "20f", "LP", "VSS", "wire load")
+s.cap("CWIB", x4 + 400, 100, "30f", "IB", "VSS", "wire load, tail bias line across the block")
+s.cap("CWVB", x4 + 400, 250, "20f", "VBPC", "VSS", "wire load, cascode bias line")
+s.cap("CWRA", x4 + 400, 400, "10f", "RAMP", "VSS", "wire load")
+s.cap("CWRS", x4 + 800, 100, "5f", "RS", "VSS", "wire load")
+s.cap("CWNT", x4 + 800, 250, "10f", "NTR", "VSS", "wire load")
+s.cap("CWNC", x4 + 800, 400, "20f", "VBNC", "VSS", "wire load, cascode bias line")
 
 s.write(ROOT + "bq_core.sch", "bq_core.py")
 symbol(ROOT + "bq_core.sym", PORTS)

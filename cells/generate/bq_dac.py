@@ -22,17 +22,19 @@ fet = s.device
 
 
 # Reference
-s.text(0, -760, "Reference and FSF copy: 44 unit cells each", 0.35)
-for index in range(44):
+REFERENCE_UNITS = 40
+s.text(0, -760, f"Reference and FSF copy: {REFERENCE_UNITS} unit cells each", 0.35)
+for index in range(REFERENCE_UNITS):
     x = -1200 - 300 * (index // 8)
     y = -600 + 400 * (index % 8)
     first = index == 0
     fet(f"MRC_{index}", UCAS, x, y, "IBIAS", "IBIAS", "VBN",
         "unit cascode as a diode: the sinks under it sit at the unit cells' Vds" if first else None)
     fet(f"MR_{index}", UNIT, x, y + 200, "VBN", "VBN", "VSS",
-        "44 unit sinks: Iunit = IBIAS/44; only arrays of one device keep the ratio at every corner" if first else None)
+        f"{REFERENCE_UNITS} unit sinks set Iunit = IBIAS/{REFERENCE_UNITS}, which centres the trim range; "
+        "only arrays of one device keep the ratio at every corner" if first else None)
     fet(f"MF_{index}", UNIT, x - 2800, y + 200, "IFSF", "VBN", "VSS",
-        "44 unit sinks: 1:1 copy of IBIAS, no cascode so it works down to 0.2 V" if first else None)
+        "as many unit sinks: 1:1 copy of IBIAS, no cascode so it works down to 0.2 V" if first else None)
 
 # Output mirror
 s.text(600, -760, "Summing mirror to IOUT", 0.35)

@@ -1,0 +1,71 @@
+# Runs outside CI, each into its own folder under build/offline
+
+OFFLINE := build/offline
+OFFLINE_JOBS ?= 2
+MISMATCH_SAMPLES ?= 60
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+IBIAS_CROSSINGS := ss_hot_ib90,ss_hot_ib110,ff_cold_ib90,ff_cold_ib110
+ALL_CROSSINGS := $(CROSSINGS),$(IBIAS_CROSSINGS)
+
+# Forced offsets in mV, three times the sigmas that make offset-sigmas prints
+VOS_REP_MV ?= 4.20
+VOS_CMP_MV ?= 2.08
+VOS_REP := -$(VOS_REP_MV)e-3,$(VOS_REP_MV)e-3
+VOS_CMP := -$(VOS_CMP_MV)e-3,$(VOS_CMP_MV)e-3
+
+.PHONY: cmp-noise crossings crossings-blocks crossings-core mismatch60 offset-sigmas forced-offset
+
+# Run one signoff sim into $(OFFLINE)/NAME with its output beside the folder,
+# print the time it took, and fail as signoff sim did
+# $(call offline_sim,NAME,CONFIG,ARGUMENTS)
+define offline_sim
+	@mkdir -p $(OFFLINE)
+	@start=$$SECONDS; \
+	signoff sim $(2) $(3) --out $(OFFLINE)/$(1) 2>&1 | tee $(OFFLINE)/$(1).log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "$(1): $$((SECONDS - start)) s"; \
+	exit $$status
+endef
+
+# $(call offline_table,NAME)
+offline_table = $(PYTHON) offline/summary.py table $(OFFLINE)/$(1)/spec/values.csv --title "$(1)"
+
+# Comparator noise from the S-curve at tt
+cmp-noise: netlist
+	$(call offline_sim,cmp_noise,offline/cmp_noise.toml,cmp_noise --corner tt --samples 0 -j 1)
+	@$(call offline_table,cmp_noise)
+
+# Block benches at the crossings
+# IBIAS reaches only the core and DAC benches, so only they run at its crossings.
+crossings: crossings-blocks crossings-core
+
+crossings-blocks: netlist
+	$(call offline_sim,crossings_blocks,offline/crossings.toml,fsf_stab cmp_pol --corner $(CROSSINGS) --samples 0 -j $(OFFLINE_JOBS))
+	@$(call offline_table,crossings_blocks)
+
+crossings-core: netlist
+	@for deck in benches/core_gm.sp benches/replica_dc.sp; do \
+	  grep -qiE '^\.param.*\bibias *=' $$deck || { echo "$$deck has no ibias parameter, so the IBIAS crossings would not move it"; exit 1; }; \
+	done
+	$(call offline_sim,crossings_core,offline/crossings.toml,core_gm replica_dc --corner $(ALL_CROSSINGS) --samples 0 -j $(OFFLINE_JOBS))
+	@$(call offline_table,crossings_core)
+
+# f0, codes and the draw check under mismatch at tt
+mismatch60: all
+	$(call offline_sim,mismatch$(MISMATCH_SAMPLES),offline/mismatch.toml,cal_ac --corner tt --samples $(MISMATCH_SAMPLES) -j $(OFFLINE_JOBS))
+	$(PYTHON) offline/summary.py mismatch $(OFFLINE)/mismatch$(MISMATCH_SAMPLES)/spec/values.csv --title "mismatch, $(MISMATCH_SAMPLES) samples at tt"
+
+# Offset sigmas of the comparator and the replica, 20 samples at tt
+offset-sigmas: netlist
+	$(call offline_sim,offset_sigmas,offline/offsets.toml,cmp_pol replica_dc --corner tt --samples 20 -j $(OFFLINE_JOBS))
+	@$(call offline_table,offset_sigmas)
+
+# cal_ac with both offsets forced to plus and minus VOS_*_MV, four sign combinations a corner
+forced-offset: all
+	$(PYTHON) offline/force_offset.py --netlist build/netlist --out build/offset
+	$(call offline_sim,forced_offset_ss_hot,offline/forced_offset.toml,cal_ac --corner ss_hot --at ibias=0.9 --at vos_rep=$(VOS_REP) --at vos_cmp=$(VOS_CMP) --samples 0 -j $(OFFLINE_JOBS))
+	@$(call offline_table,forced_offset_ss_hot)
+	$(call offline_sim,forced_offset_ff_hot,offline/forced_offset.toml,cal_ac --corner ff_hot --at ibias=1.1 --at vos_rep=$(VOS_REP) --at vos_cmp=$(VOS_CMP) --samples 0 -j $(OFFLINE_JOBS))
+	@$(call offline_table,forced_offset_ff_hot)
+	$(call offline_sim,forced_offset_ff_cold,offline/forced_offset.toml,cal_ac --corner ff_cold --at ibias=1.1 --at vos_rep=$(VOS_REP) --at vos_cmp=$(VOS_CMP) --samples 0 -j $(OFFLINE_JOBS))
+	@$(call offline_table,forced_offset_ff_cold)
