@@ -2,15 +2,18 @@ Design review findings
 ======================
 
 The plan of bunting-biquad was reviewed before design work by reading and
-calculation, and a second reading of the plan and the specification followed.
-Each finding below names the failing case, its severity, the fix that the
-design carries, and the test or run that covers it. Runs named ``cal_ac``,
-``noise``, ``fsf_stab`` and so on are benches of ``signoff/biquad.toml`` on the
-schematic. Figures quoted here come from ``signoff run signoff/biquad.toml``
-at the revision that carries this file (nominal devices unless a mismatch run
-is named), and the offset sigmas from ``signoff sim`` runs of the block
-benches with 20 samples. "Later" marks a run that comes with a part not built yet, which is
-listed in ``signoff/pending``.
+calculation, a second reading of the plan and the specification followed,
+then a reading of the first build and a review of the changes that its
+restoration made to the plan. Each finding below names the failing case, its
+severity, the fix that the design carries, and the test or run that covers
+it. Runs named ``cal_ac``, ``noise``, ``fsf_stab`` and so on are benches of
+``signoff/biquad.toml`` on the schematic, with nominal devices unless a
+mismatch run is named. The figures of the first two tables come from the
+sign-off run of the first build (one differential pair per stage), and
+those of the last two from ``signoff run signoff/biquad.toml`` at the
+revision that carries this file, with the restored core; the README's
+results table has the current figure of every row. "Later" marks a run that
+comes with a part not built yet, which is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -162,21 +165,153 @@ Second review
        the next trial starts. Calibration takes 44 cycles.
      - ``cal_ac`` cycles (44 at every corner).
 
-Changes to the plan since the reviews
--------------------------------------
+Review of the first build
+-------------------------
 
-The design departs from the plan in the points below. They have not had a
-review of their own yet, which is listed in ``signoff/pending``.
+A reading of the first build against the plan found the faults below. The
+figures in the last column come from ``signoff run signoff/biquad.toml`` at
+the revision that carries this file unless another run is named.
 
-* Each VDTA stage is one differential pair with cascoded mirror loads, not
-  two cross-coupled pairs. Stage 2 is one pair whose drain currents are
-  copied to HP (X+) and, inverted, to LP (X-), so the pair's noise cancels
-  at LP below f0.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it gave
+   * - DR12
+     - The replica integrated its own offset for 2.5 us and the step for
+       2 us, and the mean of the two searches overshoots by the square of
+       the split (one part at 106.06 kHz with codes 31 and 7).
+     - major
+     - The replica is chopped at mid-window: its inputs are swapped (SWAP)
+       and two crossbars exchange its pair drains and its mirror devices
+       (CHOP), so its own offset integrates to nearly zero. Its output is
+       steered onto Crep only inside the window (STEP) and waits on the
+       ramp's reset level outside it.
+     - ``replica_dc`` over 20 samples at tt: offset sigma 1.67 mV in either
+       chop state, 0.29 mV chopped. ``f0_mismatch`` (20 samples at tt):
+       {F0MM}. The 60-sample run and the forced-offset runs are in the
+       record of runs outside CI.
+   * - DR13
+     - The ss corners had no trim margin left with IBIAS at 90%.
+     - major
+     - The DAC's unit is IBIAS/40 instead of IBIAS/44, which centres the
+       range between ss_hot at 90% and ff_hot at 110%.
+     - Rows trim_ibias_low and trim_ibias_high: {TRIMIB}.
+   * - DR14
+     - Stage 2's output mirrors lie outside the calibration loop (gain
+       sigma about 2.35%).
+     - major
+     - Taking X+ and X- straight from stage 2's drains was built and failed
+       the noise row (R5 below), so stage 2 keeps one quad with mirrored
+       outputs. The copies stay small for their pole.
+     - Rows stage2_match and stage2m_match (20 samples at tt): {S2MM}.
+       They are listed in ``signoff/pending``.
+   * - DR15
+     - A second analysis in the ngspice process that holds d_cosim can hang.
+     - major
+     - The calibrating transient runs alone in that process
+       (``benches/biquad_cal.sp``). The operating point, AC and noise at the
+       frozen code run in a second process (``biquad_ac.sp``,
+       ``biquad_noise.sp``) with the same header, seed and netlist. No bench
+       has a time limit of its own.
+     - Row mismatch_draw: {DRAW}.
+   * - DR16
+     - Each VDTA stage was one differential pair, not the specification's
+       two cross-coupled pairs.
+     - major
+     - Each stage is a cross-coupled quad (two pairs with their inputs
+       swapped and their drains joined crosswise, each on its own tail).
+       The replica is an exact copy of stage 1, which carries the replica's
+       switches held straight.
+     - Every row at every corner on the restored core (README results).
+       The noise breakdown is in the note on output noise.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes listed below were reviewed by reading and calculation against
+the specification and the plan alone, before the restored core was
+simulated as a whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it gave
+   * - R5
+     - With current-source loads stage 2 has no common-mode rejection. Its
+       tail, load and load-bias noise reaches LP through R2 (about 124 uVrms
+       a tail at 0.12 V of Vdsat), past 250 uVrms before flicker.
+     - major
+     - Stage 2's outputs are the difference of its two drain currents,
+       through PMOS copies and degenerated NMOS sinks.
+     - The direct outputs gave 414 uVrms at tt (see the note on the stage 2
+       outputs). ``noise`` now gives {NOISE}.
+   * - R6
+     - The comparator's offset splits the two searches by about 0.34 mV a
+       code at the top of the range, so at ss_hot with IBIAS at 90% a
+       3-sigma offset clips one search at 31.
+     - major
+     - A four times larger input pair was tried and loaded RAMP differently
+       at each corner (see the note on the comparator's input pair). Not
+       fixed. The comparator's offset sigma stays 0.70 mV.
+     - Forced-offset runs outside CI, listed in ``signoff/pending``.
+   * - R7
+     - A mirror matched to 0.5% at 0.23 uA puts its pole near the filter
+       band, which raises Q and starves the replica's ramp.
+     - major
+     - The mirror loads stay 1/12 lvt (pole near 2.5 MHz). Their ratio
+       error is carried in the random line of the f0 budget.
+     - Row replica_match: {REPMM}. The large-mirror attempt gave Q 1.29
+       and both codes at 31 at tt (see the note on the mirror pole).
+   * - R8
+     - The replica's gates change three times in each window (step, chop,
+       step end), and each change pushes channel charge against the signal
+       in both polarities, about 5% of the ramp.
+     - minor
+     - Crep and Cref are re-centred to 50 x 46.8 um.
+     - ``cal_ac`` f0 at every corner: {F0CORNERS}.
+   * - R9
+     - Held at VCM outside the window, the replica's output dumps its charge
+       onto Crep in polarity A only.
+     - minor
+     - Outside the window the output waits on RS, the ramp's own reset
+       level (the tap in polarity A, VCM in polarity B).
+     - ``cal_ac`` codes of the two searches at every corner: {SPLIT}.
+   * - R10
+     - The HP offset that shows the two processes' draws could be read
+       before the last code change has settled.
+     - minor
+     - None needed: the offset is averaged from 60 to 70 us, 13 us after
+       DONE, about six time constants of the pole pair.
+     - Row mismatch_draw (see DR15).
+
+Changes to the plan
+-------------------
+
+The design departs from the plan in the points below. Each was in the
+review of the changes above, except the DAC's unit, which is a re-centring
+inside the plan's rule.
+
+* Stage 2 is one quad whose two drain currents are copied by PMOS mirrors to
+  HP and LP and subtracted there by degenerated NMOS mirrors (R5), instead of
+  outputs taken straight from its drains.
+* The replica is chopped at mid-window, and outside the window its output
+  waits on the ramp's reset level.
 * R2 is 1.6 MOhm and C2 is 6.0 pF, for the output noise (see the note on
-  output noise). The LPO rejection at 1 MHz drops by about 2 dB.
-* Crep and Cref are 1.6% larger than C1, for the pair gates that load HP and
-  BP but not the ramp.
+  output noise).
+* Crep and Cref are 50 x 46.8 um, 7.9% smaller than C1, which centres f0
+  against the replica's gate charge (R8).
 * bq_ladder switches the replica's step input between VCM and the tap, so
-  the step reaches the replica only inside the two-period window.
+  the step reaches the replica only inside the window.
 * A trial takes four clock cycles and the comparator is strobed on a falling
   edge, so calibration takes 44 cycles instead of 34.
+* The DAC's unit is IBIAS/40.

@@ -69,3 +69,38 @@ diode nodes rose until the PMOS cascodes above them left saturation at ss,
 and f0 fell to 75 kHz. With 1.13 MOhm the drop was back at about 0.26 V,
 but core_gm at ss_hot still showed gm2 falling away from gm1 above code 20,
 by 2.2% at code 25 and 7% at code 31. The sinks now have 0.75 MOhm.
+
+Restored VDTA core
+------------------
+
+Each stage is now a cross-coupled quad: two pairs of 1.25/20 lvt devices, each
+pair on its own 2.5/20 tail at IB/2, with the same total gate area and
+current per side as the single 2.5/20 pair before. Stage 2 keeps its PMOS
+copies and degenerated NMOS sinks (see the note on the stage 2 outputs), and
+stage 1 carries the replica's switches held straight. The noise bench at tt
+gives 238.3 uVrms (.noise estimate, run of the revision that carries this
+note). Its largest contributors, in uV rms at LPO:
+
+============================================ ======= ================
+device                                        total   of which flicker
+============================================ ======= ================
+stage 1 pair, each of the four devices          83       22
+R1                                              68       none
+stage 1 mirror load, each                       53       17
+stage 2 PMOS copies to HP, LP, KA and KB, each  37 to 39 20
+stage 2 pair, each of the four devices        31 to 32    2
+degeneration of the NMOS sinks, each            28 to 30 none
+bq_fsf input device                             27        2
+R2                                              26       none
+stage 2 NMOS sinks, each                        23 to 24 18
+stage 2 diode copies, each                      19        4
+stage 1 input switches held on, each             9       none
+============================================ ======= ================
+
+Against the single-pair core, each stage 1 device now gives 83 uV where each
+of the two gave 143 uV (a device of half the width carries half the noise
+current and there are twice as many), so the stage's total is about the
+same. The stage 2 pair no longer cancels exactly at LP (31 uV each) because
+the two copy paths to HP and LP differ by one NMOS mirror. The switches that
+make stage 1 an exact copy of the replica add 9 uV each through their
+on-resistance at the pair gates.

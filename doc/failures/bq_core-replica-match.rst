@@ -15,3 +15,30 @@ This is not fixed. The sizes are a compromise between the two.
 
 With the later core (1/12 loads, 2.5/20 pairs) the same 20-sample run gives
 1.32 %. The smaller loads cost more in matching than the larger pairs gained.
+
+Restored core
+-------------
+
+The replica is now chopped at mid-window, so its own pair and mirror errors
+integrate to nearly zero (over 20 samples at tt the replica's offset has a
+sigma of 1.67 mV in either chop state and 0.29 mV after chopping,
+replica_dc). What remains between the replica and stage 1 is stage 1's own
+mirror ratio and pair errors and the tails. The rows replica_match,
+stage2_match and stage2m_match hold the sigmas of these ratios to the 0.5%
+that the f0 budget gives them. Each attempt is a 20-sample run at tt of
+replica_dc and core_gm:
+
+================================================= ========== ========== ==========
+core                                               replica     stage 2 X+ stage 2 X-
+================================================= ========== ========== ==========
+one pair per stage, 1/12 loads (first build)       1.32%      not run    not run
+quad, 8/20 mirror and direct stage 2 outputs       see below  see below  see below
+quad, 1/12 mirror, 2.5/20 tails, mirrored outputs  1.03%      1.12%      1.41%
+================================================= ========== ========== ==========
+
+The second attempt matched better in its block benches but failed the
+whole circuit (see the notes on the mirror pole and on the stage 2 outputs),
+so it was not kept. A faster mirror cannot be both small and matched at
+0.23 uA, and the stage 2 copies must stay small for their pole, so these rows
+stay listed in signoff/pending with their figures. Under mismatch the
+calibrated f0 has a sigma of about 1.2% at tt.

@@ -8,14 +8,24 @@ amplifier (VDTA) with three MIM capacitors and a res_high_po resistor, in the
 voltage-mode connection of Pandey, Pandey and Singhal, "Single VDTA Based
 Dual Mode Single Input Multioutput Biquad Filter", Section 2.
 
-The natural frequency is set by the stage transconductance against C1. After
-reset a successive-approximation search trims the tail current of both VDTA
+The natural frequency is set by the stage transconductance against C1. Each
+VDTA stage is a cross-coupled quad: two differential pairs with their inputs
+swapped and their drains joined crosswise, each on its own tail, in moderate
+inversion. Stage 1 drives BP through a cascoded mirror load. Stage 2 is one
+quad whose two drain currents are copied to HP (X+) and LP (X-) and
+subtracted there, so that its own noise and its tail noise cancel at LP
+below f0.
+
+After reset a successive-approximation search trims the tail current of both
 stages until a replica of stage 1 integrates a reference step of about 22 mV
 onto a 5 pF capacitor to 1.257 times the step in two clock periods, which
-sets C1/gm to 1.59 us. The search runs once in each polarity, so the offsets
-of the replica and the comparator cancel in the mean of the two codes. A
-half-unit DAC cell applies that mean exactly. The replica, the reference
-ladder and the comparator are then powered down, and DONE is asserted.
+sets C1/gm to 1.59 us. The replica is chopped at mid-window (its inputs, its
+pair drains and its mirror devices are exchanged), so its own offset
+integrates to nearly zero in every trial, and its output reaches the ramp
+only inside the window. The search runs once in each polarity, so the
+comparator's offset cancels in the mean of the two codes. A half-unit DAC
+cell applies that mean exactly. The replica, the reference ladder and the
+comparator are then powered down, and DONE is asserted.
 
 ```
              VCM                                        IBIAS (PTAT)
@@ -23,15 +33,16 @@ ladder and the comparator are then powered down, and DONE is asserted.
  VIN --+--C1--+ HPO ---------+                          +-----------+
        |      |              | N        +-------------+ |  bq_dac   |<== code, half
        |     R1 (to VCM)     +------ +  |   bq_core   | | 5-bit and |
-       |                        P=VCM   | VDTA        |<+ half cell |
-       |                 Z (BPO) --C3-  | stage 1, 2  |   +-----------+
-       R2 (DC path)     X+ -> HPO       | replica     |<== rep_en, pol, ramp_rst
-       |                X- (LP) --C2--  +------+------+
-       +------------------+                   | ramp (Crep)    ref (Cref)
+       |                        P=VCM   | stage 1 quad|<+ half cell |
+       |                 Z (BPO) --C3-  | stage 2 quad|   +-----------+
+       R2 (DC path)     X+ -> HPO       | replica,    |<== rep_en, pol, swap, chop,
+       |                X- (LP) --C2--  | chopped     |    step, ramp_rst
+       +------------------+             +------+------+
+                          |                    | ramp (Crep)    ref (Cref)
                           |          bq_ladder taps, step --> bq_cmp (StrongARM)
                        bq_fsf --> LPO (2 pF)                      |
  CLK ==> bunting_sar (SystemVerilog) <== cmp ====================+
-         ==> code, half, rep_en, pol, ramp_rst, step, cmp_clk, DONE
+         ==> code, half, rep_en, pol, swap, chop, ramp_rst, step, cmp_clk, DONE
 ```
 
 ## Results
@@ -82,12 +93,14 @@ yet, stands in `signoff/pending` with its reason.
 | view | file |
 |---|---|
 | leaf cells (xschem) | `cells/bq_core.sch`, `bq_dac`, `bq_ladder`, `bq_cmp`, `bq_fsf`, `bq_drv` (with `.sym`) |
-| schematic generators | `cells/generate/` writes `bq_core` and `bq_dac`, which are regular arrays |
+| schematic generators | `cells/generate/` writes `bq_core` (named devices placed by a script) and `bq_dac` (a regular array of unit cells); the other cells are drawn by hand |
 | top level (SPICE) | `spice/bunting_biquad.spice` |
 | SAR logic | `rtl/bunting_sar.sv`, with `rtl/bunting_sar_cosim.sv` for d_cosim |
-| testbenches | `bunting/benches/` (whole circuit), `benches/` (blocks) |
-| measurements | `bunting/measure.py`, tested in `tests/` |
+| whole-circuit testbenches | `benches/biquad_*.sp` and their includes, run and measured by `bunting/benches/` |
+| block testbenches | `benches/core_gm.sp`, `replica_dc.sp`, `cmp_pol.sp`, `cmp_noise.sp`; `fsf_stab` in `bunting/benches/` |
+| measurements | `bunting/measure.py`, `bunting/cmp_noise.py`, `offline/summary.py`, tested in `tests/` |
 | sign-off configuration | `signoff/biquad.toml`, which includes the specification's limits |
+| runs outside CI | `offline/` (configurations and `offline.mk`), results in `doc/runs_outside_ci.rst` |
 | design review and failure notes | `doc/design_review.rst`, `doc/failures/` |
 
 ## Ports
@@ -138,3 +151,12 @@ The sign-off takes about 11 minutes on 8 cores.
 | `make test` | runs the measurement and testbench tests |
 | `make signoff` | runs `signoff run signoff/biquad.toml` |
 | `make check` | the tests, then the sign-off |
+| `make forced_code CODE=16 HALF=0 CORNER=tt` | holds the SAR pins at a code without calibrating and prints f0 and Q |
+| `make mismatch60` | calibrates 60 mismatch samples at tt and summarises f0 and the codes |
+| `make forced-offset` | calibrates with the replica's and the comparator's offsets forced to plus and minus 3 sigma at the ends of the trim range |
+| `make crossings` | runs each block's bench at the crossings of the specification's ranges |
+| `make cmp-noise` | measures the comparator's input-referred noise from an S-curve |
+| `make offset-sigmas` | measures the comparator's and the replica's offset sigmas over 20 samples |
+
+The targets below `make check` are runs outside CI. Their results are
+recorded in `doc/runs_outside_ci.rst`.
