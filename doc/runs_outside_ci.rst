@@ -85,19 +85,77 @@ Crossings
 ``make crossings`` runs each block's shortest bench at the crossings that the
 specification's ranges allow (``offline/crossings.toml``).
 
-========================== ============ ============ ============ ============
-figure                      ss, 0 C,     ff, 85 C,    ss, 0 C,     ff, 85 C,
-                            1.98 V       1.62 V       1.62 V,      1.98 V,
-                                                      res, cap low res, cap high
-========================== ============ ============ ============ ============
-fsf_stab phase margin       65.5 deg     61.9 deg     60.7 deg     66.4 deg
-cmp_pol threshold A less B  -0.016 mV    -0.013 mV    -0.019 mV    -0.012 mV
-cmp_pol step Vs             22.9 mV      22.2 mV      23.1 mV      22.0 mV
-========================== ============ ============ ============ ============
+========================== =============== ================ ================================ ==================================
+figure                     ss, 0 C, 1.98 V ff, 85 C, 1.62 V ss, 0 C, 1.62 V, res and cap low ff, 85 C, 1.98 V, res and cap high
+========================== =============== ================ ================================ ==================================
+fsf_stab phase margin      65.5 deg        61.9 deg         60.7 deg                         66.4 deg
+cmp_pol threshold A less B -0.016 mV       -0.013 mV        -0.019 mV                        -0.012 mV
+cmp_pol step Vs            22.9 mV         22.2 mV          23.1 mV                          22.0 mV
+========================== =============== ================ ================================ ==================================
 
-{CROSSCORE}
+The core and DAC benches run at the same four crossings and also with IBIAS
+at 90% and 110% at ss_hot and ff_cold. The columns carry the corner names of
+``offline/crossings.toml`` (ss_cold_hv is ss at 0 C and 1.98 V, ff_hot_lv ff
+at 85 C and 1.62 V, ss_rc_low and ff_rc_high the passives against the
+transistors, and ib90 and ib110 the IBIAS points). Every row of the two benches is met at all eight
+points.
+
+================= ========== ========= ========= ========== =========== ============ ============ =============
+figure            ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high ss_hot_ib90 ss_hot_ib110 ff_cold_ib90 ff_cold_ib110
+================= ========== ========= ========= ========== =========== ============ ============ =============
+replica linearity 0.9958     0.9973    0.9953    0.9977     0.9969      0.9971       0.9955       0.9962
+DAC span          2.18       2.172     2.169     2.187      2.172       2.17         2.194        2.19
+largest step (%)  3.79       3.80      3.78      3.82       3.78        3.78         3.83         3.82
+Rout at BP (MOhm) 524        226       393       435        306         231          549          472
+Rout at HP (MOhm) 486        229       352       484        274         209          629          546
+Rout at LP (MOhm) 488        229       353       485        275         210          632          548
+gm2/gm1 worst (%) 0.41       0.32      0.45      0.57       0.77        2.26         0.69         0.65
+================= ========== ========= ========= ========== =========== ============ ============ =============
+
+The last line is the largest departure of stage 2's gm from stage 1's over
+all 32 codes. At ss_hot with IBIAS at 110% it reaches 2.26% at the top
+codes, which calibration does not reach at that point (the search returns
+code 19 there).
+
+The whole circuit was also calibrated at the two supply crossings
+(``signoff sim signoff/biquad.toml cal_ac --corner ff_hot --at vdd=1.62``
+and ``--corner ss_cold --at vdd=1.98``, which ran the IBIAS points of the
+rows that have them too):
+
+=================== ========= ========== ======== ======= ========
+crossing            IBIAS     codes      f0 (kHz) Q       margin
+=================== ========= ========== ======== ======= ========
+ff, 85 C, 1.62 V    100%      6, 6       100.32   0.589   6
+ff, 85 C, 1.62 V    90%       9, 10      100.27   0.588   9
+ff, 85 C, 1.62 V    110%      3, 3       100.05   0.587   3
+ss, 0 C, 1.98 V     100%      21, 24     99.92    0.855   7
+ss, 0 C, 1.98 V     90%       26, 29     99.65    0.853   2
+ss, 0 C, 1.98 V     110%      17, 19     99.69    0.853   12
+=================== ========= ========== ======== ======= ========
 
 Forced codes
 ------------
 
-{FORCED}
+``make forced_code CODE=N HALF=H CORNER=C`` holds the SAR's pins at a code
+without calibrating (the frozen-code deck alone) and fits f0 and Q at BP.
+The calibrated codes come from ``cal_ac`` at the same corner (code 7 with
+the half cell at ff_cold, code 24 with the half cell at ss_hot).
+
+========= ========== ========== =======
+corner    code, half f0 (kHz)   Q
+========= ========== ========== =======
+ff_cold   6, 1       99.46      0.554
+ff_cold   7, 1       101.56     0.566
+ff_cold   8, 1       103.63     0.578
+ss_hot    23, 1      98.64      0.886
+ss_hot    24, 1      99.70      0.896
+ss_hot    25, 1      100.73     0.906
+tt        2, 0       78.93      0.557
+tt        16, 0      102.84     0.731
+tt        29, 0      121.08     0.868
+========= ========== ========== =======
+
+Q stays inside 0.50 to 0.95 with the code one step either side of the
+calibrated one at both ends of the range. One code moves f0 by 2.1% at
+ff_cold and 1.0% at ss_hot, so the half-unit cell holds the rounding error
+of the mean under about 1%.

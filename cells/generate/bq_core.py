@@ -13,7 +13,7 @@ PORTS = [("VDD", "inout"), ("VSS", "inout"), ("VCM", "in"), ("HP", "inout"), ("B
 PAIR = dict(model="nfet_01v8_lvt", w=1.25, l=20)
 TAIL = dict(model="nfet_01v8", w=2.5, l=20)
 LOAD = dict(model="pfet_01v8_lvt", w=1, l=12)
-CASC = dict(model="pfet_01v8_lvt", w=2, l=1)
+CASC = dict(model="pfet_01v8_lvt", w=10, l=5)
 HALFP = dict(model="pfet_01v8_lvt", w=0.5, l=16)
 SHIFT = dict(model="nfet_01v8_lvt", w=0.5, l=20)
 NCAS = dict(model="nfet_01v8_lvt", w=4, l=0.5)
@@ -95,7 +95,7 @@ def stage1(prefix, x, inputs, tail_gate, straight, crossed, window, out, dump, t
     fet(f"MY{prefix}2", XP, x + 300, -450, qb, straight_p, mb)
     fet(f"MY{prefix}3", XP, x + 600, -450, qb, crossed_p, ma)
     fet(f"MY{prefix}4", XP, x + 900, -450, qa, crossed_p, mb)
-    fet(f"MC{prefix}A", CASC, x, -300, diode, "VBPC", qa, "load cascode, short L is enough" if notes else None)
+    fet(f"MC{prefix}A", CASC, x, -300, diode, "VBPC", qa, "load cascode, 50 um2: the mirror sits near triode, so its current follows this device's Vt" if notes else None)
     fet(f"MC{prefix}B", CASC, x + 300, -300, node, "VBPC", qb)
 
     # pair cascodes and drain crossbar

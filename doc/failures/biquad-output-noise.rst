@@ -53,7 +53,7 @@ the same with 6/12 pairs and 2/12 tails                   234      linearity 0.9
 one stage 2 pair, 1/12 loads, R2 1.6 MOhm, C2 6.0 pF      240      kept; f0 75 and 71 kHz at ss_cold
                                                                    and ss_hot until the sink resistors
                                                                    went from 1.7 to 1.13 MOhm
-the same with 2.5/20 pairs, Crep and Cref 1.6% larger      233      f0 over 20 mismatch samples 97.8 to
+the same with 2.5/20 pairs, Crep, Cref 1.6% larger       233      f0 over 20 mismatch samples 97.8 to
                                                                    104.0 kHz instead of 98.6 to 106.0
 the same with 0.75 MOhm under the sinks                   237      gm2 within 1% of gm1 at every code
                                                                    at ss_hot instead of 7% at code 31
@@ -81,21 +81,21 @@ stage 1 carries the replica's switches held straight. The noise bench at tt
 gives 238.3 uVrms (.noise estimate, run of the revision that carries this
 note). Its largest contributors, in uV rms at LPO:
 
-============================================ ======= ================
-device                                        total   of which flicker
-============================================ ======= ================
-stage 1 pair, each of the four devices          83       22
-R1                                              68       none
-stage 1 mirror load, each                       53       17
-stage 2 PMOS copies to HP, LP, KA and KB, each  37 to 39 20
-stage 2 pair, each of the four devices        31 to 32    2
-degeneration of the NMOS sinks, each            28 to 30 none
-bq_fsf input device                             27        2
-R2                                              26       none
-stage 2 NMOS sinks, each                        23 to 24 18
-stage 2 diode copies, each                      19        4
-stage 1 input switches held on, each             9       none
-============================================ ======= ================
+============================================== ======== ================
+device                                         total    of which flicker
+============================================== ======== ================
+stage 1 pair, each of the four devices         83       22
+R1                                             68       none
+stage 1 mirror load, each                      53       17
+stage 2 PMOS copies to HP, LP, KA and KB, each 37 to 39 20
+stage 2 pair, each of the four devices         31 to 32 2
+degeneration of the NMOS sinks, each           28 to 30 none
+bq_fsf input device                            27       2
+R2                                             26       none
+stage 2 NMOS sinks, each                       23 to 24 18
+stage 2 diode copies, each                     19       4
+stage 1 input switches held on, each           9        none
+============================================== ======== ================
 
 Against the single-pair core, each stage 1 device now gives 83 uV where each
 of the two gave 143 uV (a device of half the width carries half the noise

@@ -1,8 +1,8 @@
 bq_core: large mirror loads put a pole in the filter band
 =========================================================
 
-The same first cut sized stage 1's PMOS mirror for matching (8/20 lvt, about
-160 um2 a device). In the whole circuit at tt both searches returned code 31,
+The same first cut sized stage 1's PMOS mirror for matching (three 3/19 lvt
+devices in series, 171 um2 a side). In the whole circuit at tt both searches returned code 31,
 f0 still read 100.2 kHz and Q read 1.29 instead of about 0.71 (cal_ac).
 
 The mirror carries about 0.23 uA, so its gm is near 2.5 uS while its gate

@@ -28,17 +28,20 @@ stage2_match and stage2m_match hold the sigmas of these ratios to the 0.5%
 that the f0 budget gives them. Each attempt is a 20-sample run at tt of
 replica_dc and core_gm:
 
-================================================= ========== ========== ==========
-core                                               replica     stage 2 X+ stage 2 X-
-================================================= ========== ========== ==========
-one pair per stage, 1/12 loads (first build)       1.32%      not run    not run
-quad, 8/20 mirror and direct stage 2 outputs       see below  see below  see below
-quad, 1/12 mirror, 2.5/20 tails, mirrored outputs  1.03%      1.12%      1.41%
-================================================= ========== ========== ==========
+================================================= ======= ========== ==========
+core                                              replica stage 2 X+ stage 2 X-
+================================================= ======= ========== ==========
+one pair per stage, 1/12 loads (first build)      1.32%   not run    not run
+quad, 8/20 mirror, direct stage 2 outputs         0.47%   0.34%      0.33%
+quad, 1/12 mirror, 2.5/20 tails, mirrored outputs 1.03%   1.12%      1.41%
+================================================= ======= ========== ==========
 
-The second attempt matched better in its block benches but failed the
-whole circuit (see the notes on the mirror pole and on the stage 2 outputs),
-so it was not kept. A faster mirror cannot be both small and matched at
+The second attempt met the rows in its block benches, but its stage 2
+outputs carry common-mode noise to LP and its large mirror puts a pole near
+the filter band. An earlier cut of it (three 3/19 mirror devices in series)
+gave 414 uVrms of noise, Q 1.29 and both codes at 31 in the whole circuit at
+tt (see the notes on the mirror pole and on the stage 2 outputs). The 8/20
+version was not run in the whole circuit, and neither was kept. A faster mirror cannot be both small and matched at
 0.23 uA, and the stage 2 copies must stay small for their pole, so these rows
 stay listed in signoff/pending with their figures. Under mismatch the
 calibrated f0 has a sigma of about 1.2% at tt.
