@@ -193,14 +193,14 @@ the revision that carries this file unless another run is named.
        ramp's reset level outside it.
      - ``replica_dc`` over 20 samples at tt: offset sigma 1.67 mV in either
        chop state, 0.29 mV chopped. ``f0_mismatch`` (20 samples at tt):
-       {F0MM}. The 60-sample run and the forced-offset runs are in the
+       99.34 to 101.88 kHz, sigma 0.70%. The 60-sample run and the forced-offset runs are in the
        record of runs outside CI.
    * - DR13
      - The ss corners had no trim margin left with IBIAS at 90%.
      - major
      - The DAC's unit is IBIAS/40 instead of IBIAS/44, which centres the
        range between ss_hot at 90% and ff_hot at 110%.
-     - Rows trim_ibias_low and trim_ibias_high: {TRIMIB}.
+     - Rows trim_ibias_low and trim_ibias_high: 2 LSB at ss_hot with IBIAS at 90% (f0 99.55 kHz), 2 and 3 LSB at ff_hot and ff_cold with IBIAS at 110% (f0 100.64 and 100.68 kHz).
    * - DR14
      - Stage 2's output mirrors lie outside the calibration loop (gain
        sigma about 2.35%).
@@ -208,7 +208,7 @@ the revision that carries this file unless another run is named.
      - Taking X+ and X- straight from stage 2's drains was built and failed
        the noise row (R5 below), so stage 2 keeps one quad with mirrored
        outputs. The copies stay small for their pole.
-     - Rows stage2_match and stage2m_match (20 samples at tt): {S2MM}.
+     - Rows stage2_match and stage2m_match (20 samples at tt): 0.556% (X+) and 0.509% (X-) against 0.5%.
        They are listed in ``signoff/pending``.
    * - DR15
      - A second analysis in the ngspice process that holds d_cosim can hang.
@@ -218,7 +218,7 @@ the revision that carries this file unless another run is named.
        frozen code run in a second process (``biquad_ac.sp``,
        ``biquad_noise.sp``) with the same header, seed and netlist. No bench
        has a time limit of its own.
-     - Row mismatch_draw: {DRAW}.
+     - Row mismatch_draw: the two processes differ by at most 0.0012 mV in the 20 samples of f0_mismatch.
    * - DR16
      - Each VDTA stage was one differential pair, not the specification's
        two cross-coupled pairs.
@@ -254,7 +254,7 @@ simulated as a whole.
      - Stage 2's outputs are the difference of its two drain currents,
        through PMOS copies and degenerated NMOS sinks.
      - The direct outputs gave 414 uVrms at tt (see the note on the stage 2
-       outputs). ``noise`` now gives {NOISE}.
+       outputs). ``noise`` now gives 237.5 uVrms at tt.
    * - R6
      - The comparator's offset splits the two searches by about 0.34 mV a
        code at the top of the range, so at ss_hot with IBIAS at 90% a
@@ -268,9 +268,11 @@ simulated as a whole.
      - A mirror matched to 0.5% at 0.23 uA puts its pole near the filter
        band, which raises Q and starves the replica's ramp.
      - major
-     - The mirror loads stay 1/12 lvt (pole near 2.5 MHz). Their ratio
-       error is carried in the random line of the f0 budget.
-     - Row replica_match: {REPMM}. The large-mirror attempt gave Q 1.29
+     - The mirror loads stay 1/12 lvt (pole near 2.5 MHz). The PMOS load
+       cascodes are 10/5, because the mirror and the copies sit near triode
+       and follow the cascodes' thresholds. The remaining ratio error is
+       carried in the random line of the f0 budget.
+     - Row replica_match: 0.541% against 0.5%, listed in ``signoff/pending``. The large-mirror attempt gave Q 1.29
        and both codes at 31 at tt (see the note on the mirror pole).
    * - R8
      - The replica's gates change three times in each window (step, chop,
@@ -278,14 +280,14 @@ simulated as a whole.
        in both polarities, about 5% of the ramp.
      - minor
      - Crep and Cref are re-centred to 50 x 46.8 um.
-     - ``cal_ac`` f0 at every corner: {F0CORNERS}.
+     - ``cal_ac`` f0 at every corner: 99.92 to 100.88 kHz.
    * - R9
      - Held at VCM outside the window, the replica's output dumps its charge
        onto Crep in polarity A only.
      - minor
      - Outside the window the output waits on RS, the ramp's own reset
        level (the tap in polarity A, VCM in polarity B).
-     - ``cal_ac`` codes of the two searches at every corner: {SPLIT}.
+     - ``cal_ac`` codes of the two searches at every corner: 13 and 15 at tt, 24 and 24 at ss_cold and ss_hot, 5 and 6 at ff_hot, 6 and 8 at ff_cold.
    * - R10
      - The HP offset that shows the two processes' draws could be read
        before the last code change has settled.
@@ -308,7 +310,7 @@ inside the plan's rule.
   waits on the ramp's reset level.
 * R2 is 1.6 MOhm and C2 is 6.0 pF, for the output noise (see the note on
   output noise).
-* Crep and Cref are 50 x 46.8 um, 7.9% smaller than C1, which centres f0
+* Crep and Cref are 50 x 46.8 um, 6.4% smaller than C1, which centres f0
   against the replica's gate charge (R8).
 * bq_ladder switches the replica's step input between VCM and the tap, so
   the step reaches the replica only inside the window.

@@ -39,28 +39,28 @@ one input (``vos_rep``) and with the comparator's INP device (``vos_cmp``),
 and calibrates with each sign of each. 5.0 mV and 2.08 mV are three times the
 replica's offset sigma before chopping (1.67 mV, ``replica_dc``, 20 samples
 at tt) and the comparator's (0.695 mV, ``make offset-sigmas``). The make
-target stops at the first corner whose rows fail, so the ff corners were run
-with the same ``signoff sim`` command by hand.
+target stops at the first corner whose rows fail, so the three corners were
+run with the same ``signoff sim`` command, one after the other.
 
-========= ======== ======== ========== ========= ======== ========
-corner    IBIAS    vos_rep  vos_cmp    codes     f0 (kHz) margin
-========= ======== ======== ========== ========= ======== ========
-ss_hot    90%      -5.0 mV  -2.08 mV   31, 21    96.29    0
-ss_hot    90%      +5.0 mV  -2.08 mV   31, 23    97.28    0
-ss_hot    90%      -5.0 mV  +2.08 mV   24, 31    97.75    0
-ss_hot    90%      +5.0 mV  +2.08 mV   21, 31    96.29    0
-ff_hot    110%     -5.0 mV  -2.08 mV   5, 0      100.20   0
-ff_hot    110%     +5.0 mV  -2.08 mV   3, 1      99.15    1
-ff_hot    110%     -5.0 mV  +2.08 mV   0, 6      101.39   0
-ff_hot    110%     +5.0 mV  +2.08 mV   0, 8      103.60   0
-ff_cold   110%     -5.0 mV  -2.08 mV   6, 1      100.16   1
-ff_cold   110%     +5.0 mV  -2.08 mV   5, 2      100.16   2
-ff_cold   110%     -5.0 mV  +2.08 mV   0, 7      100.16   0
-ff_cold   110%     +5.0 mV  +2.08 mV   0, 9      102.45   0
-========= ======== ======== ========== ========= ======== ========
+======= ===== ======= ======== ====== ======== ======
+corner  IBIAS vos_rep vos_cmp  codes  f0 (kHz) margin
+======= ===== ======= ======== ====== ======== ======
+ss_hot  90%   -5.0 mV -2.08 mV 31, 21 96.56    0
+ss_hot  90%   +5.0 mV -2.08 mV 31, 24 98.05    0
+ss_hot  90%   -5.0 mV +2.08 mV 24, 31 98.05    0
+ss_hot  90%   +5.0 mV +2.08 mV 21, 31 96.56    0
+ff_hot  110%  -5.0 mV -2.08 mV 6, 0   100.64   0
+ff_hot  110%  +5.0 mV -2.08 mV 4, 1   99.45    1
+ff_hot  110%  -5.0 mV +2.08 mV 0, 6   100.64   0
+ff_hot  110%  +5.0 mV +2.08 mV 0, 8   102.85   0
+ff_cold 110%  -5.0 mV -2.08 mV 7, 1   100.68   1
+ff_cold 110%  +5.0 mV -2.08 mV 5, 3   100.68   3
+ff_cold 110%  -5.0 mV +2.08 mV 1, 7   100.68   1
+ff_cold 110%  +5.0 mV +2.08 mV 0, 9   101.77   0
+======= ===== ======= ======== ====== ======== ======
 
 f0 stays within 94 to 106 kHz in every case, but one search reaches a rail
-in 9 of the 12. The replica's offset moves the codes by at most two, so
+in 8 of the 12. The replica's offset moves the codes by at most three, so
 chopping holds. The comparator's offset splits the two searches by about
 three codes per millivolt at the top of the range and pushes one of them
 onto the rail at both ends with IBIAS at its limits. This is listed in
@@ -141,21 +141,21 @@ without calibrating (the frozen-code deck alone) and fits f0 and Q at BP.
 The calibrated codes come from ``cal_ac`` at the same corner (code 7 with
 the half cell at ff_cold, code 24 with the half cell at ss_hot).
 
-========= ========== ========== =======
-corner    code, half f0 (kHz)   Q
-========= ========== ========== =======
-ff_cold   6, 1       99.46      0.554
-ff_cold   7, 1       101.56     0.566
-ff_cold   8, 1       103.63     0.578
-ss_hot    23, 1      98.64      0.886
-ss_hot    24, 1      99.70      0.896
-ss_hot    25, 1      100.73     0.906
-tt        2, 0       78.93      0.557
-tt        16, 0      102.84     0.731
-tt        29, 0      121.08     0.868
-========= ========== ========== =======
+======= ========== ======== =====
+corner  code, half f0 (kHz) Q
+======= ========== ======== =====
+ff_cold 6, 1       98.77    0.558
+ff_cold 7, 1       100.88   0.570
+ff_cold 8, 1       102.95   0.582
+ss_hot  23, 1      98.96    0.900
+ss_hot  24, 1      100.03   0.911
+ss_hot  25, 1      101.10   0.921
+tt      2, 0       78.60    0.560
+tt      16, 0      102.62   0.738
+tt      29, 0      120.97   0.878
+======= ========== ======== =====
 
 Q stays inside 0.50 to 0.95 with the code one step either side of the
 calibrated one at both ends of the range. One code moves f0 by 2.1% at
-ff_cold and 1.0% at ss_hot, so the half-unit cell holds the rounding error
+ff_cold and 1.1% at ss_hot, so the half-unit cell holds the rounding error
 of the mean under about 1%.

@@ -78,8 +78,10 @@ pair on its own 2.5/20 tail at IB/2, with the same total gate area and
 current per side as the single 2.5/20 pair before. Stage 2 keeps its PMOS
 copies and degenerated NMOS sinks (see the note on the stage 2 outputs), and
 stage 1 carries the replica's switches held straight. The noise bench at tt
-gives 238.3 uVrms (.noise estimate, run of the revision that carries this
-note). Its largest contributors, in uV rms at LPO:
+gives 237.5 uVrms in the sign-off run of the revision that carries this note
+(.noise estimate). The breakdown below is from the noise bench at tt just
+before the PMOS load cascodes went from 2/1 to 10/5 (238.3 uVrms then). Its
+largest contributors, in uV rms at LPO:
 
 ============================================== ======== ================
 device                                         total    of which flicker

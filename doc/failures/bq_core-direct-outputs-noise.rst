@@ -18,6 +18,6 @@ Each output must be the difference of the two drain currents, which needs a
 mirror. Stage 2 is now one quad whose two drain currents are copied by PMOS
 mirrors to HP and LP and subtracted there by two degenerated NMOS mirrors, as
 in the first build. The pair's noise still cancels at LP below f0, the tail
-noise is rejected by the subtraction, and the noise bench gives 238.3 uVrms at
+noise is rejected by the subtraction, and the noise bench gives 237.5 uVrms at
 tt. The price is that the copies sit outside the calibration loop (see the
 note on the replica match).

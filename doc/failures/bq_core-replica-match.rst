@@ -34,6 +34,7 @@ core                                              replica stage 2 X+ stage 2 X-
 one pair per stage, 1/12 loads (first build)      1.32%   not run    not run
 quad, 8/20 mirror, direct stage 2 outputs         0.47%   0.34%      0.33%
 quad, 1/12 mirror, 2.5/20 tails, mirrored outputs 1.03%   1.12%      1.41%
+the same with 10/5 PMOS load cascodes             0.541%  0.556%     0.509%
 ================================================= ======= ========== ==========
 
 The second attempt met the rows in its block benches, but its stage 2
@@ -41,7 +42,15 @@ outputs carry common-mode noise to LP and its large mirror puts a pole near
 the filter band. An earlier cut of it (three 3/19 mirror devices in series)
 gave 414 uVrms of noise, Q 1.29 and both codes at 31 in the whole circuit at
 tt (see the notes on the mirror pole and on the stage 2 outputs). The 8/20
-version was not run in the whole circuit, and neither was kept. A faster mirror cannot be both small and matched at
-0.23 uA, and the stage 2 copies must stay small for their pole, so these rows
-stay listed in signoff/pending with their figures. Under mismatch the
-calibrated f0 has a sigma of about 1.2% at tt.
+version was not run in the whole circuit, and neither was kept.
+
+The fourth attempt lengthens the PMOS load cascodes from 2/1 to 10/5. The
+1/12 mirror and the 0.5/6 copies sit near triode, so their currents follow
+the cascodes' thresholds, and a run that moved each device's threshold by
+its kit sigma in turn showed the 2/1 cascodes as the largest terms (about
+0.5% each). What remains is the tails (about 0.19% each), the mirror (about
+0.28% each) and the stage 2 copies. Larger tails slow the IB line, a larger
+mirror pulls its pole toward f0, and the copies must stay small for theirs,
+so the three rows stay listed in signoff/pending with these figures. In the
+sign-off run the calibrated f0 over the 20 samples at tt lies between 99.34
+and 101.88 kHz (sigma 0.70%).

@@ -13,6 +13,6 @@ two-polarity mean keeps it. The ramp falls short of gm Vs T / Crep by about
 the same share at every corner, and the search raises gm to make up for it.
 
 Crep and Cref are now 50 x 46.8 um, 7.9% smaller than before, which puts f0
-at 99.2 to 100.8 kHz over the five corners. The shortfall scales with the
-pair's gate area, so a change of the replica's devices must be followed by a
-new centring.
+at 99.9 to 100.9 kHz over the five corners in the sign-off run. The
+shortfall scales with the pair's gate area, so a change of the replica's
+devices must be followed by a new centring.

@@ -49,37 +49,57 @@ comparator are then powered down, and DONE is asserted.
 
 All figures are from the schematic (no block is drawn yet), with nominal
 devices unless a mismatch run is named, from one run of `signoff run
-signoff/biquad.toml` at this revision. Supply current, noise and the
-rejection run are at tt only. The corners are those of the
-specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at
-1.98 V and 85 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and 0 C, with
-the res and cap corners following the process).
+signoff/biquad.toml` by `bash .ci/run` in a clean clone of this revision.
+Supply current, noise and the rejection run are at tt only. The corners are
+those of the specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C,
+ff_hot at 1.98 V and 85 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and
+0 C, with the res and cap corners following the process).
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f0 (kHz) | 94 to 106 | 100.2 | 99.35 | 98.83 | 98.91 | 98.98 |
-| Q | 0.50 to 0.95 | 0.71 | 0.849 | 0.577 | 0.885 | 0.55 |
-| THD at LPO (%) | at most 2 | 0.00776 | 0.00998 | 0.0106 | 0.0217 | 0.00731 |
+| f0 (kHz) | 94 to 106 | 100.3 | 100.3 | 99.92 | 100 | 100.9 |
+| Q | 0.50 to 0.95 | 0.721 | 0.871 | 0.594 | 0.911 | 0.57 |
+| THD at LPO (%) | at most 2 | 0.00446 | 0.00385 | 0.00805 | 0.00738 | 0.00512 |
 | calibration (cycles) | at most 64 | 44 | 44 | 44 | 44 | 44 |
-| trim margin (LSB) | at least 1 | 14 | 6 | 5 | 6 | 6 |
-| supply current (uA) | at most 16 | 6.93 |  |  |  |  |
-| LPO noise, .noise estimate (uVrms) | at most 250 | 237.0 |  |  |  |  |
-| rejection, 10 kHz over 1 MHz (dB) | at least 30 | 36.86 |  |  |  |  |
+| trim margin (LSB) | at least 1 | 13 | 7 | 5 | 7 | 6 |
+| supply current (uA) | at most 16 | 7.14 |  |  |  |  |
+| LPO noise, .noise estimate (uVrms) | at most 250 | 237.5 |  |  |  |  |
+| rejection, 10 kHz over 1 MHz (dB) | at least 30 | 37.36 |  |  |  |  |
 | buffer phase margin (deg) | at least 45 | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
-| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.69 | -1.63 | -3.84 | -1.37 | -4.01 |
-| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -78.19 | -80.07 | -77.16 | -80.79 | -76.44 |
-| replica linearity | at least 0.99 | 0.996 | 0.994 | 0.997 | 0.997 | 0.995 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.6 | -1.39 | -3.61 | -1.1 | -3.69 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -78.5 | -79.72 | -77.16 | -80.2 | -76.1 |
+| replica linearity | at least 0.99 | 0.997 | 0.996 | 0.998 | 0.998 | 0.996 |
 | comparator threshold, A less B (mV) | -0.1 to 0.1 | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
 | DAC span | at least 2.1 | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
-| largest DAC step (%) | at most 4 | 3.8 | 3.78 | 3.83 | 3.78 | 3.83 |
-| output resistance at BP (MOhm) | at least 40 | 494.0 | 443.9 | 479.4 | 315.0 | 561.4 |
+| largest DAC step (%) | at most 4 | 3.79 | 3.78 | 3.82 | 3.78 | 3.82 |
+| output resistance at BP (MOhm) | at least 40 | 821.5 | 810.9 | 786.6 | 692 | 811.4 |
+| output resistance at HP (MOhm) | at least 40 | 1130 | 1043 | 1106 | 830.3 | 1179 |
+| output resistance at LP (MOhm) | at least 40 | 1141 | 1052 | 1116 | 835.9 | 1190 |
 
 The rows from the LPO gain down are the project's own checks, which hold the
 low-pass shape, the replica, the comparator, the DAC and the core to the
-design's budgets. Under mismatch (20 fixed-seed samples at tt) f0 lies
-between 97.8 and 104.0 kHz, and the codes of the two searches between 4 and
-30. The stretch rows are met on these runs (f0 within 3% at every corner,
-supply current under 8 uA at tt).
+design's budgets. The same run gives these project rows at single corners
+or under mismatch:
+
+| figure | limit | result |
+|---|---|---|
+| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | 99.34 to 101.88, sigma 0.70% |
+| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | 98.79 to 102.66 kHz, 3 to 9 LSB |
+| trim margin, ss_hot with IBIAS at 90% (LSB) | at least 1 | 2 (f0 99.55 kHz) |
+| trim margin, ff_hot and ff_cold with IBIAS at 110% (LSB) | at least 1 | 2 and 3 (f0 100.64 and 100.68 kHz) |
+| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | -0.0012 to 0.0004 |
+| replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | 0.541, not met |
+| stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | 0.556, not met |
+| stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | 0.509, not met |
+
+The three gm-match rows are not met and stand in `signoff/pending` with
+their attempts (see `doc/failures/bq_core-replica-match.rst`). The stretch
+rows are met on these runs (f0 within 3% at every corner, supply current
+under 8 uA at tt). Runs outside CI (60 mismatch samples, forced offsets,
+forced codes, the crossings of the ranges and the comparator's noise) are
+recorded in `doc/runs_outside_ci.rst`. The comparator's offset, forced to 3
+sigma, still pushes one search onto a rail at the ends of the trim range,
+which is listed in `signoff/pending`.
 
 The Verilog-A model, the SAR's own bench and its OpenROAD flow, the drawn
 core and the datasheet are not built yet, so their rows cannot pass, and the
@@ -139,7 +159,7 @@ To run the tests and the sign-off on a machine that is set up:
 
     make check
 
-The sign-off takes about 11 minutes on 8 cores.
+The sign-off takes about 15 minutes on 8 cores, and `bash .ci/run` about 18.
 
 ## Make targets
 
