@@ -13,22 +13,19 @@ Mismatch at tt
 ``make mismatch60`` calibrates 60 fixed-seed mismatch samples at tt (seeds 1
 to 60, the first 20 being CI's) and reads f0 at the frozen code.
 
-==================================== ===================
-figure                                value
-==================================== ===================
-f0, lowest and highest                98.46 and 103.6 kHz
-f0, mean                              100.4 kHz
-f0, sigma                             1.10%
-polarity A code, range                8 to 18
-polarity B code, range                10 to 18
-largest draw difference of the two    0.0008 mV
-processes (mismatch_draw)
-==================================== ===================
+============================================ ===================
+figure                                       value
+============================================ ===================
+f0, lowest and highest                       99.16 and 101.9 kHz
+f0, mean                                     100.3 kHz
+f0, sigma                                    0.64%
+polarity A code, range                       8 to 18
+polarity B code, range                       10 to 18
+largest draw difference of the two processes 0.0016 mV
+============================================ ===================
 
-Every sample lies inside the specification's 94 to 106 kHz. The sigma misses
-the aim of 1% that the f0 budget gives the random terms, because stage 1's
-mirror and stage 2's copies are outside the calibration loop (see the note
-on the replica match).
+Every sample lies inside the specification's 94 to 106 kHz, and the sigma
+is inside the 1% that the f0 budget gives the random terms.
 
 Forced offsets
 --------------
@@ -103,17 +100,17 @@ points.
 ================= ========== ========= ========= ========== =========== ============ ============ =============
 figure            ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high ss_hot_ib90 ss_hot_ib110 ff_cold_ib90 ff_cold_ib110
 ================= ========== ========= ========= ========== =========== ============ ============ =============
-replica linearity 0.9958     0.9973    0.9953    0.9977     0.9969      0.9971       0.9955       0.9962
+replica linearity 0.9958     0.9977    0.9958    0.9976     0.9974      0.9976       0.9952       0.9960
 DAC span          2.18       2.172     2.169     2.187      2.172       2.17         2.194        2.19
 largest step (%)  3.79       3.80      3.78      3.82       3.78        3.78         3.83         3.82
-Rout at BP (MOhm) 524        226       393       435        306         231          549          472
-Rout at HP (MOhm) 486        229       352       484        274         209          629          546
-Rout at LP (MOhm) 488        229       353       485        275         210          632          548
-gm2/gm1 worst (%) 0.41       0.32      0.45      0.57       0.77        2.26         0.69         0.65
+Rout at BP (MOhm) 910        575       811       787        762         629          861          770
+Rout at HP (MOhm) 1203       730       1010      1138       922         745          1234         1131
+Rout at LP (MOhm) 1215       734       1019      1148       928         749          1246         1142
+gm2/gm1 worst (%) 0.14       0.32      0.16      0.14       0.24        0.98         0.25         0.24
 ================= ========== ========= ========= ========== =========== ============ ============ =============
 
 The last line is the largest departure of stage 2's gm from stage 1's over
-all 32 codes. At ss_hot with IBIAS at 110% it reaches 2.26% at the top
+all 32 codes. At ss_hot with IBIAS at 110% it reaches 0.98% at the top
 codes, which calibration does not reach at that point (the search returns
 code 19 there).
 
@@ -122,16 +119,16 @@ The whole circuit was also calibrated at the two supply crossings
 and ``--corner ss_cold --at vdd=1.98``, which ran the IBIAS points of the
 rows that have them too):
 
-=================== ========= ========== ======== ======= ========
-crossing            IBIAS     codes      f0 (kHz) Q       margin
-=================== ========= ========== ======== ======= ========
-ff, 85 C, 1.62 V    100%      6, 6       100.32   0.589   6
-ff, 85 C, 1.62 V    90%       9, 10      100.27   0.588   9
-ff, 85 C, 1.62 V    110%      3, 3       100.05   0.587   3
-ss, 0 C, 1.98 V     100%      21, 24     99.92    0.855   7
-ss, 0 C, 1.98 V     90%       26, 29     99.65    0.853   2
-ss, 0 C, 1.98 V     110%      17, 19     99.69    0.853   12
-=================== ========= ========== ======== ======= ========
+================ ===== ====== ======== ===== ======
+crossing         IBIAS codes  f0 (kHz) Q     margin
+================ ===== ====== ======== ===== ======
+ff, 85 C, 1.62 V 100%  6, 6   99.93    0.596 6
+ff, 85 C, 1.62 V 90%   10, 10 100.85   0.601 10
+ff, 85 C, 1.62 V 110%  3, 3   99.66    0.594 3
+ss, 0 C, 1.98 V  100%  21, 24 99.74    0.861 7
+ss, 0 C, 1.98 V  90%   26, 29 99.47    0.859 2
+ss, 0 C, 1.98 V  110%  17, 19 99.50    0.859 12
+================ ===== ====== ======== ===== ======
 
 Forced codes
 ------------

@@ -117,7 +117,7 @@ yet, stands in `signoff/pending` with its reason.
 | top level (SPICE) | `spice/bunting_biquad.spice` |
 | SAR logic | `rtl/bunting_sar.sv`, with `rtl/bunting_sar_cosim.sv` for d_cosim |
 | whole-circuit testbenches | `benches/biquad_*.sp` and their includes, run and measured by `bunting/benches/` |
-| block testbenches | `benches/core_gm.sp`, `replica_dc.sp`, `cmp_pol.sp`, `cmp_noise.sp`; `fsf_stab` in `bunting/benches/` |
+| block testbenches | `benches/core_gm.sp`, `replica_dc.sp`, `replica_chop.sp`, `cmp_pol.sp`, `cmp_noise.sp`; `fsf_stab` in `bunting/benches/` |
 | measurements | `bunting/measure.py`, `bunting/cmp_noise.py`, `offline/summary.py`, tested in `tests/` |
 | sign-off configuration | `signoff/biquad.toml`, which includes the specification's limits |
 | runs outside CI | `offline/` (configurations and `offline.mk`), results in `doc/runs_outside_ci.rst` |
