@@ -24,10 +24,7 @@ def frozen_ac(folder, code, half):
 
     Returns the HP offset at the operating point and the IBIAS scale that the deck used.
     """
-    harness.write_code(folder, code, half)
-    values = harness.results(harness.simulate("biquad_ac.sp", folder, "ac"))
-    (offset,) = harness.need(values, "hp_offset")
-    scale = harness.ibias_scale(values)
+    offset, scale = harness.frozen("biquad_ac.sp", folder, "ac", code, half)
 
     # pole pair at BP, LPO response beside it
     ac = read_table(folder / "ac.txt", 4)

@@ -46,6 +46,14 @@ def simulate(deck, folder, name):
     return run_deck(DECKS / deck, folder, name)
 
 
+def frozen(deck, folder, name, code, half):
+    """Run a frozen-code deck at a code and return the HP offset at its operating point and its IBIAS scale."""
+    write_code(folder, code, half)
+    values = results(simulate(deck, folder, name))
+    (offset,) = need(values, "hp_offset")
+    return offset, ibias_scale(values)
+
+
 _RESULT = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
 
 

@@ -33,10 +33,7 @@ def main():
     print(f"calibrated to code {code} with half {half}", flush=True)
 
     # frozen code, a second process with the same header and netlist
-    harness.write_code(folder, code, half)
-    values = harness.results(harness.simulate("biquad_noise.sp", folder, "noise"))
-    (offset_op,) = harness.need(values, "hp_offset")
-    harness.ibias_scale(values)
+    offset_op, _ = harness.frozen("biquad_noise.sp", folder, "noise", code, half)
     density = read_table(folder / "density.txt", 1)
     noise = measure.integrate_noise(density[:, 0], density[:, 1], 100, 1e6)
 
