@@ -35,6 +35,7 @@ xdac vdd 0 ibias ib ifsf d0 d1 d2 d3 d4 half d0_b d1_b d2_b d3_b d4_b half_b bq_
 * Six trials of 4 us from 2 us: reset 1 us, window 2 us, hold 1 us.
 * Trials 1 and 2 chopped with the step in polarities A and B, 3 and 4 the same
 * unchopped, 5 chopped without the step, 6 unchopped without the step.
+* A chopped trial waits in its second half's chop state, as the SAR holds it.
 * The step reaches T1 only inside the window, as the ladder applies it.
 vvcm vcms 0 {vcm}
 rvcm vcms vcm 1k
@@ -54,11 +55,11 @@ vrst rstl 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 6u 0 6.001u {vdd} 7u {vdd} 7.001u 0 10
 vstep stepl 0 pwl(0 0 3u 0 3.001u {vdd} 5u {vdd} 5.001u 0 7u 0 7.001u {vdd} 9u {vdd} 9.001u 0 11u 0 11.001u {vdd}
 + 13u {vdd} 13.001u 0 15u 0 15.001u {vdd} 17u {vdd} 17.001u 0 19u 0 19.001u {vdd} 21u {vdd} 21.001u 0
 + 23u 0 23.001u {vdd} 25u {vdd} 25.001u 0)
-vchop chopl 0 pwl(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0 20u 0 20.001u {vdd}
-+ 22u {vdd} 22.001u 0)
+vchop chopl 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd} 7u {vdd} 7.001u 0 8u 0 8.001u {vdd}
++ 10u {vdd} 10.001u 0 18u 0 18.001u {vdd} 19u {vdd} 19.001u 0 20u 0 20.001u {vdd} 22u {vdd} 22.001u 0)
 vpol poll 0 pwl(0 0 6u 0 6.001u {vdd} 10u {vdd} 10.001u 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0)
-vswap swapl 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0 20u 0 20.001u {vdd}
-+ 22u {vdd} 22.001u 0)
+vswap swapl 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd}
++ 8u {vdd} 8.001u 0 14u 0 14.001u {vdd} 19u {vdd} 19.001u 0 20u 0 20.001u {vdd} 22u {vdd} 22.001u 0)
 xdren vdd 0 ren rep_en rep_en_b bq_drv
 xdrst vdd 0 rstl rst rst_b bq_drv
 xdstep vdd 0 stepl step step_b bq_drv

@@ -193,7 +193,7 @@ the revision that carries this file unless another run is named.
        ramp's reset level outside it.
      - ``replica_dc`` over 20 samples at tt: offset sigma 1.67 mV in either
        chop state, 0.29 mV chopped. ``f0_mismatch`` (20 samples at tt):
-       99.34 to 101.88 kHz, sigma 0.70%. The 60-sample run and the forced-offset runs are in the
+       99.34 to 101.13 kHz, sigma 0.44%. The 60-sample run and the forced-offset runs are in the
        record of runs outside CI.
    * - DR13
      - The ss corners had no trim margin left with IBIAS at 90%.
@@ -261,8 +261,12 @@ simulated as a whole.
        3-sigma offset clips one search at 31.
      - major
      - A four times larger input pair was tried and loaded RAMP differently
-       at each corner (see the note on the comparator's input pair). Not
-       fixed. The comparator's offset sigma stays 0.70 mV.
+       at each corner (see the note on the comparator's input pair). An
+       auto-zeroed preamplifier ahead of the latch failed under mismatch at
+       ss_hot (see the note on the auto-zeroed preamplifier). The replica now
+       waits in its second half's chop state, so that its offset no longer
+       leaks through the chopper (see the note on the offset split). Not
+       fixed for the comparator, whose offset sigma stays 0.70 mV.
      - Forced-offset runs outside CI, listed in ``signoff/pending``.
    * - R7
      - A mirror matched to 0.5% at 0.23 uA puts its pole near the filter
@@ -280,14 +284,14 @@ simulated as a whole.
        in both polarities, about 5% of the ramp.
      - minor
      - Crep and Cref are re-centred to 50 x 46.8 um.
-     - ``cal_ac`` f0 at every corner: 99.92 to 100.88 kHz.
+     - ``cal_ac`` f0 at every corner: 99.47 to 101.01 kHz.
    * - R9
      - Held at VCM outside the window, the replica's output dumps its charge
        onto Crep in polarity A only.
      - minor
      - Outside the window the output waits on RS, the ramp's own reset
        level (the tap in polarity A, VCM in polarity B).
-     - ``cal_ac`` codes of the two searches at every corner: 13 and 15 at tt, 24 and 24 at ss_cold and ss_hot, 5 and 6 at ff_hot, 6 and 8 at ff_cold.
+     - ``cal_ac`` codes of the two searches at every corner: 13 and 15 at tt, 24 and 24 at ss_cold, 24 and 23 at ss_hot, 5 and 7 at ff_hot, 6 and 8 at ff_cold.
    * - R10
      - The HP offset that shows the two processes' draws could be read
        before the last code change has settled.
@@ -307,7 +311,9 @@ inside the plan's rule.
   HP and LP and subtracted there by degenerated NMOS mirrors (R5), instead of
   outputs taken straight from its drains.
 * The replica is chopped at mid-window, and outside the window its output
-  waits on the ramp's reset level.
+  waits on the ramp's reset level. Between windows it is held in the chop
+  state of the second half, so that its offset turns over at the window's
+  start as it does at mid-window.
 * R2 is 1.6 MOhm and C2 is 6.0 pF, for the output noise (see the note on
   output noise).
 * Crep and Cref are 50 x 46.8 um, 6.4% smaller than C1, which centres f0

@@ -37,33 +37,35 @@ and calibrates with each sign of each. 5.0 mV and 2.08 mV are three times the
 replica's offset sigma before chopping (1.67 mV, ``replica_dc``, 20 samples
 at tt) and the comparator's (0.695 mV, ``make offset-sigmas``). The make
 target stops at the first corner whose rows fail, so the three corners were
-run with the same ``signoff sim`` command, one after the other.
+run with the same ``signoff sim`` command side by side. The table is from
+the revision whose replica waits in its second half's chop state between
+windows.
 
 ======= ===== ======= ======== ====== ======== ======
 corner  IBIAS vos_rep vos_cmp  codes  f0 (kHz) margin
 ======= ===== ======= ======== ====== ======== ======
-ss_hot  90%   -5.0 mV -2.08 mV 31, 21 96.56    0
-ss_hot  90%   +5.0 mV -2.08 mV 31, 24 98.05    0
-ss_hot  90%   -5.0 mV +2.08 mV 24, 31 98.05    0
-ss_hot  90%   +5.0 mV +2.08 mV 21, 31 96.56    0
-ff_hot  110%  -5.0 mV -2.08 mV 6, 0   100.64   0
-ff_hot  110%  +5.0 mV -2.08 mV 4, 1   99.45    1
-ff_hot  110%  -5.0 mV +2.08 mV 0, 6   100.64   0
-ff_hot  110%  +5.0 mV +2.08 mV 0, 8   102.85   0
-ff_cold 110%  -5.0 mV -2.08 mV 7, 1   100.68   1
-ff_cold 110%  +5.0 mV -2.08 mV 5, 3   100.68   3
-ff_cold 110%  -5.0 mV +2.08 mV 1, 7   100.68   1
-ff_cold 110%  +5.0 mV +2.08 mV 0, 9   101.77   0
+ss_hot  90%   -5.0 mV -2.08 mV 31, 22 97.04    0
+ss_hot  90%   +5.0 mV -2.08 mV 31, 22 97.04    0
+ss_hot  90%   -5.0 mV +2.08 mV 22, 31 97.04    0
+ss_hot  90%   +5.0 mV +2.08 mV 23, 31 97.58    0
+ff_hot  110%  -5.0 mV -2.08 mV 5, 1   100.64   1
+ff_hot  110%  +5.0 mV -2.08 mV 5, 1   100.64   1
+ff_hot  110%  -5.0 mV +2.08 mV 0, 7   101.68   0
+ff_hot  110%  +5.0 mV +2.08 mV 0, 7   101.68   0
+ff_cold 110%  -5.0 mV -2.08 mV 6, 2   100.68   2
+ff_cold 110%  +5.0 mV -2.08 mV 6, 2   100.68   2
+ff_cold 110%  -5.0 mV +2.08 mV 0, 8   100.68   0
+ff_cold 110%  +5.0 mV +2.08 mV 0, 8   100.68   0
 ======= ===== ======= ======== ====== ======== ======
 
-f0 stays within 94 to 106 kHz in every case, but one search reaches a rail
-in 8 of the 12. The replica's offset moves the codes by at most three, so
-chopping holds. The comparator's offset splits the two searches by about
-three codes per millivolt at the top of the range and pushes one of them
-onto the rail at both ends with IBIAS at its limits. This is listed in
-``signoff/pending`` (offset_split). The cure is a comparator with an
-auto-zeroed preamplifier; a larger input pair loads the ramp differently at
-each corner (see the note on the comparator's input pair).
+f0 stays within 94 to 106 kHz in every case (97.0 to 101.7 kHz), but one
+search reaches a rail in 8 of the 12. The replica's offset no longer moves
+the codes; before the change of chop state it moved them by up to three
+(f0 96.6 to 102.9 kHz in the same 12 cases). The comparator's offset
+splits the two searches by 8 to 9 codes and pushes one of them onto the
+rail at both ends with IBIAS at its limits. This is listed in
+``signoff/pending`` (offset_split), with the attempts in the note on the
+offset split.
 
 Comparator noise
 ----------------

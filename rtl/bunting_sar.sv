@@ -65,17 +65,24 @@ module bunting_sar (
                         code      <= MID_SCALE;
                         half      <= 1'b0;
                         ramp_rst  <= 1'b1;
+                        chop      <= 1'b1;
+                        swap      <= 1'b1;
                     end else begin
                         phase <= phase + 2'd1;
                     end
                 end
 
                 // four cycles a trial: reset, integrate, integrate, strobe
+                // The replica waits in the second half's chop state, so that
+                // its offset current turns over at the window's start as it
+                // does at mid-window, and the two halves cancel it.
                 TRIAL: begin
                     case (phase)
                         2'd0: begin
                             ramp_rst <= 1'b0;
                             step     <= 1'b1;
+                            chop     <= 1'b0;
+                            swap     <= pol;
                             phase    <= 2'd1;
                         end
 
@@ -93,8 +100,6 @@ module bunting_sar (
                         default: begin
                             phase    <= 2'd0;
                             ramp_rst <= 1'b1;
-                            chop     <= 1'b0;
-                            swap     <= pol;
                             if (bit_index != 3'd0) begin
                                 code      <= decided | (5'b1 << (bit_index - 3'd1));
                                 bit_index <= bit_index - 3'd1;
@@ -103,7 +108,7 @@ module bunting_sar (
                                 code      <= MID_SCALE;
                                 bit_index <= 3'd4;
                                 pol       <= 1'b1;
-                                swap      <= 1'b1;
+                                swap      <= 1'b0;
                             end else begin
                                 code_b   <= decided;
                                 ramp_rst <= 1'b0;
@@ -120,6 +125,7 @@ module bunting_sar (
                     rep_en <= 1'b0;
                     pol    <= 1'b0;
                     swap   <= 1'b0;
+                    chop   <= 1'b0;
                     state  <= FINISHED;
                 end
 

@@ -49,10 +49,16 @@ def test_chop_and_swap_follow_the_trials(tmp_path):
 
 @pytest.mark.parametrize("changes, why", [
     ([("swap  <= ~pol;", "swap  <= pol;")], "swap not inverted at mid-window"),
-    ([("chop     <= 1'b0;\n", "")], "chop never cleared"),
+    ([("chop     <= 1'b0;\n", "")], "chop not cleared at the window's start"),
     ([("            chop      <= 1'b0;\n", "")], "chop not reset"),
     ([("chop  <= 1'b1;", ""), ("step  <= 1'b0;", "step  <= 1'b0;\nchop <= 1'b1;")], "chop a cycle late"),
-    ([("swap      <= 1'b1;", "")], "swap late at the change of polarity"),
+    ([("swap      <= 1'b1;", "")], "swap not set for the first reset"),
+    ([("pol       <= 1'b1;\n                                swap      <= 1'b0;", "pol       <= 1'b1;")],
+     "swap late at the change of polarity"),
+    ([("ramp_rst <= 1'b1;\n                            if (bit_index",
+       "ramp_rst <= 1'b1;\n                            chop <= 1'b0;\n                            if (bit_index")],
+     "chop cleared during the reset"),
+    ([("chop   <= 1'b0;\n", "")], "chop left high after the mean"),
 ])
 def test_bench_catches_faulty_chop(tmp_path, changes, why):
     print(f"running the chop bench on a mutant: {why}")

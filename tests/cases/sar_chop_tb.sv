@@ -51,12 +51,13 @@ module sar_chop_tb;
                      cmp_clk, done, code_a, code_b}) !== 1'bx, "unknown output");
             check(swap === (pol ^ chop), "swap differs from pol xor chop");
 
-            // Chop is high for the second half of each window and the strobe cycle
+            // Chop is low for the first half of each window only, from the
+            // first reset of the searches to the mean
             if (step && since_step < 0)
                 since_step = 0;
             else if (since_step >= 0)
                 since_step++;
-            check(chop === (since_step == 1 || since_step == 2), "chop out of its phases");
+            check(chop === (rep_en && cycles >= 2 && since_step != 0), "chop out of its phases");
             if (since_step == 1)
                 chop_pulses++;
             if (since_step == 3) begin
@@ -98,6 +99,15 @@ module sar_chop_tb;
         #1 check(!chop && !swap && done, "outputs moved after done");
     endtask
 
+    // Stop a run whose outputs never reach a state that the sequence waits for
+    initial begin
+        #1ms;
+        failures++;
+        $display("FAIL at %0t ns: the sequence stalled", $time);
+        $display("sar_chop_tb: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
     initial begin
         #100 rst_n = 1'b0;
         #1 expect_reset_values();
@@ -111,7 +121,7 @@ module sar_chop_tb;
         target_a = 20.5;
         target_b = 9.4;
         release_reset();
-        wait (pol === 1'b1 && chop === 1'b1);
+        wait (pol === 1'b1 && step === 1'b1 && chop === 1'b0);
         #300 rst_n = 1'b0;
         #1 expect_reset_values();
         repeat (3) @(posedge clk);

@@ -22,7 +22,9 @@ onto a 5 pF capacitor to 1.257 times the step in two clock periods, which
 sets C1/gm to 1.59 us. The replica is chopped at mid-window (its inputs, its
 pair drains and its mirror devices are exchanged), so its own offset
 integrates to nearly zero in every trial, and its output reaches the ramp
-only inside the window. The search runs once in each polarity, so the
+only inside the window. Between windows the replica is held in the second
+half's chop state, so its offset turns over at the window's start as it does
+at mid-window. The search runs once in each polarity, so the
 comparator's offset cancels in the mean of the two codes. A half-unit DAC
 cell applies that mean exactly. The replica, the reference ladder and the
 comparator are then powered down, and DONE is asserted.
@@ -57,8 +59,8 @@ ff_hot at 1.98 V and 85 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f0 (kHz) | 94 to 106 | 100.3 | 100.3 | 99.92 | 100 | 100.9 |
-| Q | 0.50 to 0.95 | 0.721 | 0.871 | 0.594 | 0.911 | 0.57 |
+| f0 (kHz) | 94 to 106 | 100.3 | 100.3 | 101 | 99.47 | 100.9 |
+| Q | 0.50 to 0.95 | 0.721 | 0.871 | 0.6 | 0.905 | 0.57 |
 | THD at LPO (%) | at most 2 | 0.00446 | 0.00385 | 0.00805 | 0.00738 | 0.00512 |
 | calibration (cycles) | at most 64 | 44 | 44 | 44 | 44 | 44 |
 | trim margin (LSB) | at least 1 | 13 | 7 | 5 | 7 | 6 |
@@ -66,8 +68,8 @@ ff_hot at 1.98 V and 85 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and
 | LPO noise, .noise estimate (uVrms) | at most 250 | 237.5 |  |  |  |  |
 | rejection, 10 kHz over 1 MHz (dB) | at least 30 | 37.36 |  |  |  |  |
 | buffer phase margin (deg) | at least 45 | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
-| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.6 | -1.39 | -3.61 | -1.1 | -3.69 |
-| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -78.5 | -79.72 | -77.16 | -80.2 | -76.1 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.6 | -1.39 | -3.47 | -1.19 | -3.69 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -78.5 | -79.72 | -76.67 | -80.68 | -76.1 |
 | replica linearity | at least 0.99 | 0.997 | 0.996 | 0.998 | 0.998 | 0.996 |
 | comparator threshold, A less B (mV) | -0.1 to 0.1 | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
 | DAC span | at least 2.1 | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
@@ -83,11 +85,11 @@ or under mismatch:
 
 | figure | limit | result |
 |---|---|---|
-| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | 99.34 to 101.88, sigma 0.70% |
-| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | 98.79 to 102.66 kHz, 3 to 9 LSB |
+| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | 99.34 to 101.13, sigma 0.44% |
+| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | 99.00 to 101.51 kHz, 4 to 9 LSB |
 | trim margin, ss_hot with IBIAS at 90% (LSB) | at least 1 | 2 (f0 99.55 kHz) |
 | trim margin, ff_hot and ff_cold with IBIAS at 110% (LSB) | at least 1 | 2 and 3 (f0 100.64 and 100.68 kHz) |
-| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | -0.0012 to 0.0004 |
+| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | -0.0012 to 0.0002 |
 | replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | 0.541, not met |
 | stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | 0.556, not met |
 | stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | 0.509, not met |
@@ -99,7 +101,8 @@ under 8 uA at tt). Runs outside CI (60 mismatch samples, forced offsets,
 forced codes, the crossings of the ranges and the comparator's noise) are
 recorded in `doc/runs_outside_ci.rst`. The comparator's offset, forced to 3
 sigma, still pushes one search onto a rail at the ends of the trim range,
-which is listed in `signoff/pending`.
+which is listed in `signoff/pending` with its three attempts (see
+`doc/failures/calibration-offset-split.rst`).
 
 The Verilog-A model, the SAR's own bench and its OpenROAD flow, the drawn
 core and the datasheet are not built yet, so their rows cannot pass, and the
