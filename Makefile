@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bq_core bq_dac bq_ladder bq_cmp bq_fsf bq_drv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/biquad.toml
+CONFIGS := signoff/biquad.toml signoff/core.toml
 CORNER ?= tt
 
 BENCH ?= cal_ac
@@ -14,9 +15,9 @@ CODE ?= 16
 HALF ?= 0
 SAR_SOURCES := rtl/bunting_sar_cosim.sv rtl/bunting_sar.sv
 
-.PHONY: all netlist cosim bench forced_code signoff test check clean
+.PHONY: all netlist cosim layout layout-png bench forced_code signoff test check clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # Write cell SPICE from the xschem schematics
 netlist: $(NETLISTS)
@@ -34,6 +35,23 @@ build/sar/bunting_sar.vvp: $(SAR_SOURCES)
 	@mkdir -p build/sar
 	iverilog -g2012 -Wall -o $@ $(SAR_SOURCES)
 
+# Draw the core in Magic (batch) and write its GDS
+layout: build/gds/bq_core.gds build/netlist/bq_core_lvs.spice
+
+# Write the core's netlist for LVS, without the wire-load estimates that the
+# drawn core replaces (generated from build/netlist/bq_core.spice)
+build/netlist/bq_core_lvs.spice: build/netlist/bq_core.spice
+	grep -v '^C' $< > $@
+
+build/gds/bq_core.gds: layout/bq_core.tcl build/netlist/bq_core.spice
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/bq_core.tcl </dev/null
+
+# Draw the layout picture for the README (generated, committed)
+layout-png: build/gds/bq_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/bq_core.gds doc/figures/bq_core_layout.png
+
 # Run one bench at one corner, nominal devices
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
@@ -45,7 +63,7 @@ forced_code: all
 
 # Run the whole sign-off
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Run the measurement tests
 test:

@@ -17,9 +17,9 @@ to 60, the first 20 being CI's) and reads f0 at the frozen code.
 figure                                       value
 ============================================ ===================
 f0, lowest and highest                       99.16 and 101.9 kHz
-f0, mean                                     100.3 kHz
-f0, sigma                                    0.64%
-polarity A code, range                       8 to 18
+f0, mean                                     100.4 kHz
+f0, sigma                                    0.61%
+polarity A code, range                       8 to 17
 polarity B code, range                       10 to 18
 largest draw difference of the two processes 0.0016 mV
 ============================================ ===================

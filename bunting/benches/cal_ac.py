@@ -1,12 +1,10 @@
 """cal_ac: calibrate in one ngspice process, then OP and AC at the frozen code in a second."""
 
-import sys
-
 import numpy as np
 
 from bunting import measure
 from bunting.benches import harness
-from bunting.ngspice import SimulationError, figure, read_table, signoff_env
+from bunting.ngspice import figure, read_table, signoff_env
 
 IDLE = (60e-6, 70e-6)
 
@@ -80,8 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"cal_ac failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run(main, "cal_ac")

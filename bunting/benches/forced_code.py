@@ -1,9 +1,7 @@
 """forced_code: OP and AC with the SAR pins held at a code from SIGNOFF_CODE, no calibration."""
 
 import os
-import sys
-
-from bunting import measure
+from bunting.benches import harness
 from bunting.benches import cal_ac, harness
 from bunting.ngspice import SimulationError, figure, signoff_env
 
@@ -39,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"forced_code failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run(main, "forced_code")

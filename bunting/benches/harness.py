@@ -2,8 +2,10 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
+from bunting.measure import MeasurementError
 from bunting.ngspice import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -106,3 +108,12 @@ def ibias_scale(values):
     if abs(scale - asked) > 1e-9:
         raise SimulationError(f"the deck ran IBIAS at {scale:g} of nominal, not {asked:g}")
     return scale
+
+
+def run(main, name):
+    """Run a bench's main, and end with status 1 on a failed simulation or measurement."""
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

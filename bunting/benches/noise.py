@@ -1,9 +1,8 @@
 """noise: calibrate in one ngspice process, then .noise of LPO at the frozen code in a second."""
 
 import re
-import sys
-
 from bunting import measure
+from bunting.benches import harness
 from bunting.benches import cal_ac, harness
 from bunting.ngspice import SimulationError, figure, read_table, signoff_env
 
@@ -46,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"noise failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run(main, "noise")

@@ -1,12 +1,10 @@
 """startup: power-up, calibration and a two-tone input in one transient."""
 
-import sys
-
 import numpy as np
 
 from bunting import measure
 from bunting.benches import harness
-from bunting.ngspice import SimulationError, figure, read_table, signoff_env
+from bunting.ngspice import figure, read_table, signoff_env
 
 WINDOW = (165e-6, 265e-6)
 
@@ -33,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"startup failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run(main, "startup")

@@ -1,7 +1,5 @@
 """thd: calibrate, then a 50 mVpp 10 kHz tone in the same transient; THD of LPO by FFT."""
 
-import sys
-
 from bunting import measure
 from bunting.benches import harness
 from bunting.ngspice import SimulationError, figure, read_table, signoff_env
@@ -25,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"thd failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run(main, "thd")
