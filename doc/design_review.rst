@@ -193,7 +193,7 @@ the revision that carries this file unless another run is named.
        ramp's reset level outside it.
      - ``replica_dc`` over 20 samples at tt: offset sigma 1.67 mV in either
        chop state, 0.29 mV chopped. ``f0_mismatch`` (20 samples at tt):
-       99.34 to 101.13 kHz, sigma 0.44%. The 60-sample run and the forced-offset runs are in the
+       98.98 to 101.32 kHz, sigma 0.70% (core extracted). The 60-sample run and the forced-offset runs are in the
        record of runs outside CI.
    * - DR13
      - The ss corners had no trim margin left with IBIAS at 90%.
@@ -208,7 +208,7 @@ the revision that carries this file unless another run is named.
      - Taking X+ and X- straight from stage 2's drains was built and failed
        the noise row (R5 below), so stage 2 keeps one quad with mirrored
        outputs. The copies stay small for their pole.
-     - Rows stage2_match and stage2m_match (20 samples at tt): 0.556% (X+) and 0.509% (X-) against 0.5%.
+     - Rows stage2_match and stage2m_match (20 samples at tt): 0.556% (X+) and 0.509% (X-) against 0.5% on the schematic, 0.487% and 0.478% with the core extracted.
        They are listed in ``signoff/pending``.
    * - DR15
      - A second analysis in the ngspice process that holds d_cosim can hang.
@@ -276,7 +276,7 @@ simulated as a whole.
        cascodes are 10/5, because the mirror and the copies sit near triode
        and follow the cascodes' thresholds. The remaining ratio error is
        carried in the random line of the f0 budget.
-     - Row replica_match: 0.541% against 0.5%, listed in ``signoff/pending``. The large-mirror attempt gave Q 1.29
+     - Row replica_match: 0.541% against 0.5% on the schematic, 0.567% with the core extracted, listed in ``signoff/pending``. The large-mirror attempt gave Q 1.29
        and both codes at 31 at tt (see the note on the mirror pole).
    * - R8
      - The replica's gates change three times in each window (step, chop,
@@ -284,14 +284,14 @@ simulated as a whole.
        in both polarities, about 5% of the ramp.
      - minor
      - Crep and Cref are re-centred to 50 x 46.8 um.
-     - ``cal_ac`` f0 at every corner: 99.47 to 101.01 kHz.
+     - ``cal_ac`` f0 at every corner, core extracted: 99.64 to 100.51 kHz.
    * - R9
      - Held at VCM outside the window, the replica's output dumps its charge
        onto Crep in polarity A only.
      - minor
      - Outside the window the output waits on RS, the ramp's own reset
        level (the tap in polarity A, VCM in polarity B).
-     - ``cal_ac`` codes of the two searches at every corner: 13 and 15 at tt, 24 and 24 at ss_cold, 24 and 23 at ss_hot, 5 and 7 at ff_hot, 6 and 8 at ff_cold.
+     - ``cal_ac`` codes of the two searches at every corner: 14 and 15 at tt, 25 and 24 at ss_cold and ss_hot, 5 and 7 at ff_hot, 6 and 9 at ff_cold (core extracted).
    * - R10
      - The HP offset that shows the two processes' draws could be read
        before the last code change has settled.

@@ -5,7 +5,10 @@ These runs are too long or too special for CI. Each is a make target in
 ``offline/offline.mk`` that runs ``signoff sim`` on a configuration in
 ``offline/`` and writes into ``build/offline/``. Every figure below is from
 the schematic, with the revision that carries this file, and names its
-target. Failures are recorded as they came.
+target. Failures are recorded as they came. The configurations in
+``offline/`` simulate bq_core's schematic with its wire-load estimates,
+while the sign-off simulates the drawn core extracted, so these runs have
+not been repeated on the layout.
 
 Mismatch at tt
 --------------

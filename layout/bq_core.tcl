@@ -51,6 +51,11 @@ proc via1 {x y m1dir} {
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
+# Land a gate's via on its poly contact, which has no metal of its own
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
 # Draw a via2, end enclosure along m2
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -60,16 +65,17 @@ proc via2 {x y} {
 
 # Make device cells with the kit's generators, one per size
 array set cellcache {}
-proc devcell {model w l yguard} {
-    set key "$model $w $l $yguard"
+proc devcell {model w l yguard {options {}}} {
+    set key "$model $w $l $yguard $options"
     if {![info exists ::cellcache($key)]} {
         if {$model eq "res"} {
             # The ring's metal goes on the sides, which are turned to the top and bottom
             set ::cellcache($key) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
                 w 0.35 l [res_leg $l] nx $::res_legs snake 1 guard 1 viagl 50 viagr 50]
         } else {
+            # Leave the vias off the poly contacts, so that long gates carry no m1 and m2 strips
             set ::cellcache($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-                w $w l $l nf 1 m 1 guard 1 set_y_to_guard $yguard viagt 50]
+                w $w l $l nf 1 m 1 guard 1 set_y_to_guard $yguard viagt 50 viagate 0 {*}$options]
         }
     }
     return $::cellcache($key)
@@ -85,6 +91,17 @@ proc core_height {model w} {
     return [expr {$w + 2 * ([gate_offset $model] + 0.165)}]
 }
 
+# Measure a turned device, which has one poly contact and a 0.13 um gate end on the other side.
+# Its pitch is rounded up to 10 nm so that the ring sides of neighbours land on the same grid.
+proc turned_height {model w} {
+    return [expr {$w + [gate_offset $model] + 0.165 + 0.13}]
+}
+
+# Find how far the generator moves the diffusion of a turned device off the cell centre
+proc turned_shift {model} {
+    return [expr {([gate_offset $model] + 0.165 - 0.13) / 2.0}]
+}
+
 # Add a dummy with every terminal on the rail, so that LVS drops it
 proc dummy {model w l} {
     set rail [expr {[string match pfet* $model] ? "VDD" : "VSS"}]
@@ -96,42 +113,52 @@ set dummies 0
 
 # Placement, bottom band first.  A band holds rows side by side and carries their tracks over
 # the devices. A row is one device type with abutted guard rings and a rail on the ring tops.
+# Rows marked turned have their long channels upright, so that an array of L=20 devices
+# stays about 40 um wide and its nets stay short. Stage 1 and the replica take the left of
+# every band, directly over one another, and stage 2 and the bias take the right.
 set bands {}
 
+# Tails mirrored about the reference diode, stage 2 outermost, replica innermost; the bias
+# devices and stage 2's sinks to the right
+lappend bands [list \
+    [list VSS [list [dummy nfet_01v8 2.5 20] \
+        MT2A MT1A MTRA MB0A MB0B MTRB MT1B MT2B \
+        [dummy nfet_01v8 2.5 20]] turned] \
+    [list VSS {MB4A MB4B MB6 MB1 MB3}] \
+    [list VSS {MGKA MGHP MGLP MGKB MKKA MKHP MKLP MKKB}]]
+
 # Input pairs: stage 1 and its replica interleave on one centroid, stage 2 takes the ends and
-# the centre. A1/B2 and A2/B1 of every quad are mirrored about the array centre.
+# the centre. A1/B2 and A2/B1 of every quad are mirrored about the array centre. The sinks'
+# degeneration resistors fill the rest of the band.
 lappend bands [list [list VSS [list [dummy nfet_01v8_lvt 1.25 20] \
     MI2A1 MI1A1 MIRA1 MI1A2 MIRA2 MI2A2 MI2B1 MIRB1 MI1B1 MIRB2 MI1B2 MI2B2 \
-    [dummy nfet_01v8_lvt 1.25 20]]]]
+    [dummy nfet_01v8_lvt 1.25 20]] turned] \
+    [list VSS {RKKA RKHP RKLP RKKB}]]
 
-# Tails mirrored about the reference diode, stage 2 outermost, replica innermost. The array
-# is centred under the pairs.
-lappend bands [list [list VSS [list MB4A MB6 [dummy nfet_01v8 2.5 20] \
-    MT2A MT1A MTRA MB0A MB0B MTRB MT1B MT2B \
-    [dummy nfet_01v8 2.5 20] MB4B MB1 MB3]]]
+# Pair cascodes and drain crossbars, then each stage's input and output switches with the
+# NMOS and PMOS halves side by side, and stage 2's pair cascodes last
+lappend bands [list \
+    [list VSS {MN1P MNRP MNRN MN1N MXR1 MX11 MX13 MXR3 MXR4 MX14 MX12 MXR2}] \
+    [list VSS {MV1N MU1N MW1N MZ1N MO1N MH1N}] \
+    [list VDD {MV1P MU1P MW1P MZ1P MO1P MH1P}] \
+    [list VSS {MVRN MURN MWRN MZRN MORN MHRN}] \
+    [list VDD {MVRP MURP MWRP MZRP MORP MHRP}] \
+    [list VSS {MENN MOFF MRSN MRTN MRVN}] \
+    [list VDD {MENP MRSP MRTP MRVP}] \
+    [list VSS {MN2A MN2B}]]
 
-# Mirror loads: stage 1 and replica interleaved on one centroid, stage 2's A and B halves
-# mirrored about their centre with each output copy beside its diode. The load cascodes and
-# crossbars follow the same pattern.
+# Mirror loads: stage 1 and replica interleaved on one centroid, with their crossbars and
+# cascodes beside them. Stage 2's A and B halves are mirrored about their centre with each
+# output copy beside its diode and each load beside its cascode.
 lappend bands [list \
     [list VDD [list [dummy pfet_01v8_lvt 1 12] \
-        ML1A MLRA MLRB ML1B [dummy pfet_01v8_lvt 1 12] \
-        [dummy pfet_01v8_lvt 0.5 6] MLKA MLHP ML2A ML2B MLLP MLKB [dummy pfet_01v8_lvt 0.5 6] \
-        MB2 MB5]] \
-    [list VDD {MCKA MCHP MC2A MC1A MCRA MCRB MC1B MC2B MCLP MCKB
-        MYR1 MY11 MY13 MYR3 MYR4 MY14 MY12 MYR2}]]
-
-# Pair cascodes, drain crossbars, sinks and their degeneration resistors; the switches'
-# NMOS and PMOS halves side by side so that they share tracks
-lappend bands [list \
-    [list VSS {MN2A MN1P MNRP MNRN MN1N MN2B
-        MXR1 MX11 MX13 MXR3 MXR4 MX14 MX12 MXR2
-        MGKA MGHP MGLP MGKB MKKA MKHP MKLP MKKB}] \
-    [list VSS {RKKA RKHP RKLP RKKB}] \
-    [list VSS {MV1N MU1N MW1N MZ1N MO1N MH1N MVRN MURN MWRN MZRN MORN MHRN MENN MOFF
-        MRSN MRTN MRVN}] \
-    [list VDD {MV1P MU1P MW1P MZ1P MO1P MH1P MVRP MURP MWRP MZRP MORP MHRP MENP
-        MRSP MRTP MRVP}]]
+        ML1A MLRA MLRB ML1B [dummy pfet_01v8_lvt 1 12]] turned] \
+    [list VDD {MYR1 MY11 MY13 MYR3 MYR4 MY14 MY12 MYR2}] \
+    [list VDD {MC1A MCRA MCRB MC1B}] \
+    [list VDD [list [dummy pfet_01v8_lvt 0.5 6] \
+        MLKA MCKA MLHP MCHP ML2A MC2A MC2B ML2B MCLP MLLP MCKB MLKB \
+        [dummy pfet_01v8_lvt 0.5 6]]] \
+    [list VDD {MB2 MB5}]]
 
 # Check that every schematic device is placed once
 set placed {}
@@ -157,19 +184,26 @@ proc res_geometry {l} {
         [expr {-$leg / 2.0 + 1.08}] $halfy]
 }
 
-# Find a row's ring height and a device's ring pitch
-proc row_height {names} {
+# Find a row's ring height and a device's ring pitch; a turned device swaps the two
+proc row_height {names {turned ""}} {
     set height 0.0
     foreach name $names {
         lassign $::device($name) model w l
-        set h [expr {$model eq "res" ? [lindex [res_geometry $l] 1] : [core_height $model $w] + 0.69}]
+        if {$turned ne ""} {
+            set h [expr {$l + 1.43}]
+        } else {
+            set h [expr {$model eq "res" ? [lindex [res_geometry $l] 1] : [core_height $model $w] + 0.69}]
+        }
         if {$h > $height} {set height $h}
     }
     return $height
 }
 
-proc device_width {name} {
+proc device_width {name {turned ""}} {
     lassign $::device($name) model w l
+    if {$turned ne ""} {
+        return [expr {ceil(([turned_height $model $w] + 0.69) / 0.01 - 1e-6) * 0.01}]
+    }
     return [expr {$model eq "res" ? [lindex [res_geometry $l] 0] + 0.7 : $l + 1.43}]
 }
 
@@ -182,8 +216,8 @@ proc place_band {band bandbase} {
     set columns {}
     set x 0.0
     foreach row $band {
-        lassign $row rail names
-        set height [row_height $names]
+        lassign $row rail names turned
+        set height [row_height $names $turned]
         set ycentre [expr {$bandbase + $height / 2.0}]
         set top [expr {$bandbase + $height}]
         set rowleft $x
@@ -210,6 +244,32 @@ proc place_band {band bandbase} {
                     via1 $cx $py h
                     lappend columns [list $net $cx $py]
                 }
+            } elseif {$turned ne ""} {
+                set xc [expr {$x + [device_width $name turned] / 2.0}]
+                if {!$::dry} {
+                    set yguard [expr {([device_width $name turned] - [turned_height $model $w]) / 2.0}]
+                    set cell [devcell $model $w $l $yguard {botc 0}]
+                    box values 0 0 0 0
+                    getcell $cell 90 child 0 0 parent [ongrid $xc]um [ongrid $ycentre]um
+                }
+
+                # Drain and source strips lie across the ends; their columns are set apart in x
+                # so that one can pass the other's via on the way to its track
+                set strip [expr {$l / 2.0 + 0.145}]
+                set dc [ongrid [expr {$xc - [turned_shift $model]}]]
+                foreach side {1 -1} net [list $d $s] {
+                    set cx [expr {$dc - $side * 0.25}]
+                    set cy [expr {$ycentre + $side * $strip}]
+                    via1 $cx $cy h
+                    lappend columns [list $net $cx $cy]
+                }
+
+                # A single gate contact, on the right; the generator's bottom contact is left off
+                # to halve the poly and metal that long gates carry over the field
+                set gx [expr {$dc + [gate_offset $model] + $w / 2.0}]
+                via1 $gx $ycentre v
+                mcon $gx $ycentre
+                lappend columns [list $g $gx $ycentre]
             } else {
                 set width [expr {$l + 1.43}]
                 set xc [expr {$x + $width / 2.0}]
@@ -235,15 +295,22 @@ proc place_band {band bandbase} {
                 }
                 set gy [expr {$ycentre + $w / 2.0 + [gate_offset $model]}]
                 via1 $xc $gy h
+                mcon $xc $gy
                 lappend columns [list $g $xc $gy]
-
-                # Widen the lower poly contact's m1, which is under the minimum area on short gates
-                set by [expr {$ycentre - $w / 2.0 - [gate_offset $model]}]
-                rect m1 [expr {$xc - 0.18}] [expr {$by - 0.13}] [expr {$xc + 0.18}] [expr {$by + 0.13}]
             }
-            set x [expr {$x + [device_width $name]}]
+            set x [expr {$x + [device_width $name $turned]}]
         }
         if {$model eq "res"} {set x [expr {$x - 0.7}]}
+
+        # Strap the rail down every ring side of a turned row, because the generator puts the
+        # ring's metal only on what are now the sides
+        if {$turned ne ""} {
+            set bx $rowleft
+            foreach name [concat [list {}] $names] {
+                if {$name ne ""} {set bx [expr {$bx + [device_width $name turned]}]}
+                rect m1 [expr {$bx - 0.115}] $ycentre [expr {$bx + 0.115}] $top
+            }
+        }
 
         # Rail along the ring tops, taken up to its track past the row's end
         rect m1 [expr {$rowleft - 0.115}] [expr {$top - 0.115}] [expr {$x + 0.68}] [expr {$top + 0.115}]
@@ -261,7 +328,7 @@ proc place_band {band bandbase} {
 proc band_height {band} {
     set height 0.0
     foreach row $band {
-        set h [row_height [lindex $row 1]]
+        set h [row_height [lindex $row 1] [lindex $row 2]]
         if {$h > $height} {set height $h}
     }
     return $height
@@ -361,7 +428,9 @@ foreach band $bands {
     }
     puts "bq_core: band $bandindex, [llength $intervals] nets on [llength $ends] tracks"
     set bandtop [expr {max($bandbase + $bandheight, $base + ([llength $ends] - 1) * $track_pitch + 0.4)}]
-    set bandbase [expr {$bandtop + 1.5}]
+
+    # Leave 1.7 um to the next band, which keeps facing n-wells 1.27 um apart
+    set bandbase [expr {$bandtop + 1.7}]
 }
 
 # Draw a via3, end enclosure along m3

@@ -19,10 +19,21 @@ tt, ss_hot and ff_cold with the extracted core, on a private configuration
 under build/). The same parasitics raise Q in core_trim to 0.78 at tt and
 0.98 at ss_hot (0.70 and 0.87 on the schematic).
 
-The core's own row is not hurt, because core_trim takes the difference of
-the two polarities, which cancels a charge of one sign. The biquad therefore
-stays on the schematic of bq_core in ``signoff/biquad.toml`` until the
-internal nodes are drawn short (the crossbars, cascodes and output switches
-of each stage beside its own devices, with local wiring) and Q and Crep are
-centred again on the extracted core. The item is listed in
-``signoff/pending`` (layout).
+The core's own row was not hurt, because core_trim takes the difference of
+the two polarities, which cancels a charge of one sign.
+
+The layout now stacks stage 1 and the replica at one end of every band,
+with stage 2 and the bias beside them, so their internal tracks are 15 to
+70 um long instead of band-wide. The long devices (the input pairs and tails
+at L = 20, the mirror loads at L = 12) are turned upright, which brings the
+pair array from 300 um down to about 35 um. The internal nodes now carry 6 to
+38 fF (the pair gates 31 to 38 fF, of which about half is their own gate
+poly), the wiring capacitance fell from 2,059 to 1,209 fF and the area from
+15,073 to 14,217 um2. replica_chop with the extracted core gives -0.30 mV
+at tt, and the whole circuit calibrates with it (cal_ac, tt: codes 14 and
+15, f0 100.03 kHz, Q 0.744).
+
+A mirror image of the two stages' switch groups equalised the output nodes
+(23.0 and 22.0 fF instead of 21.7 and 28.4 fF) but made the chop error
+-1.44 mV, so coupling from the replica's control lines matters more than the
+node totals, and it was not kept.

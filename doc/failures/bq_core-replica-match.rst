@@ -54,3 +54,9 @@ mirror pulls its pole toward f0, and the copies must stay small for theirs,
 so the three rows stay listed in signoff/pending with these figures. In the
 sign-off run the calibrated f0 over the 20 samples at tt lies between 99.34
 and 101.88 kHz (sigma 0.70%).
+
+With the core drawn and extracted (capacitance only), the same 20 samples
+give 0.567% for the replica, 0.487% for stage 2's X+ and 0.478% for X-
+(``signoff run signoff/biquad.toml``). The two stage 2 rows now pass, by a
+margin that lies inside the spread of a 20-sample sigma, and the replica's
+row stays listed in signoff/pending.

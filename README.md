@@ -49,9 +49,9 @@ comparator are then powered down, and DONE is asserted.
 
 ## Results
 
-The whole circuit's figures are from the schematic (its core is drawn, see
-below, but not yet simulated extracted in the whole circuit), with nominal
-devices unless a mismatch run is named, from one run of `signoff run
+The whole circuit's figures are simulated with bq_core extracted from its
+drawn layout (capacitance only, see below) and the other blocks from their
+schematics, with nominal devices unless a mismatch run is named, from one run of `signoff run
 signoff/biquad.toml` by `bash .ci/run` in a clean clone of this revision.
 Supply current, noise and the rejection run are at tt only. The corners are
 those of the specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C,
@@ -60,24 +60,24 @@ ff_hot at 1.98 V and 85 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f0 (kHz) | 94 to 106 | 100.3 | 100.3 | 101 | 99.47 | 100.9 |
-| Q | 0.50 to 0.95 | 0.721 | 0.871 | 0.6 | 0.905 | 0.57 |
-| THD at LPO (%) | at most 2 | 0.00446 | 0.00385 | 0.00805 | 0.00738 | 0.00512 |
+| f0 (kHz) | 94 to 106 | 100 | 100 | 99.64 | 99.69 | 100.5 |
+| Q | 0.50 to 0.95 | 0.744 | 0.897 | 0.617 | 0.938 | 0.591 |
+| THD at LPO (%) | at most 2 | 0.0053 | 0.0052 | 0.0078 | 0.0096 | 0.0056 |
 | calibration (cycles) | at most 64 | 44 | 44 | 44 | 44 | 44 |
-| trim margin (LSB) | at least 1 | 13 | 7 | 5 | 7 | 6 |
-| supply current (uA) | at most 16 | 7.14 |  |  |  |  |
-| LPO noise, .noise estimate (uVrms) | at most 250 | 237.5 |  |  |  |  |
-| rejection, 10 kHz over 1 MHz (dB) | at least 30 | 37.36 |  |  |  |  |
+| trim margin (LSB) | at least 1 | 14 | 6 | 5 | 6 | 6 |
+| supply current (uA) | at most 16 | 7.18 |  |  |  |  |
+| LPO noise, .noise estimate (uVrms) | at most 250 | 238.3 |  |  |  |  |
+| rejection, 10 kHz over 1 MHz (dB) | at least 30 | 37.83 |  |  |  |  |
 | buffer phase margin (deg) | at least 45 | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
-| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.6 | -1.39 | -3.47 | -1.19 | -3.69 |
-| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -78.5 | -79.72 | -76.67 | -80.68 | -76.1 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.43 | -1.22 | -3.42 | -0.93 | -3.52 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -80.14 | -81.47 | -78.68 | -82.11 | -77.56 |
 | replica linearity | at least 0.99 | 0.997 | 0.996 | 0.998 | 0.998 | 0.996 |
 | comparator threshold, A less B (mV) | -0.1 to 0.1 | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
 | DAC span | at least 2.1 | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
 | largest DAC step (%) | at most 4 | 3.79 | 3.78 | 3.82 | 3.78 | 3.82 |
-| output resistance at BP (MOhm) | at least 40 | 821.5 | 810.9 | 786.6 | 692 | 811.4 |
-| output resistance at HP (MOhm) | at least 40 | 1130 | 1043 | 1106 | 830.3 | 1179 |
-| output resistance at LP (MOhm) | at least 40 | 1141 | 1052 | 1116 | 835.9 | 1190 |
+| output resistance at BP (MOhm) | at least 40 | 823.7 | 813.2 | 788.5 | 694.5 | 813.2 |
+| output resistance at HP (MOhm) | at least 40 | 1131 | 1044 | 1107 | 831.8 | 1180 |
+| output resistance at LP (MOhm) | at least 40 | 1142 | 1053 | 1117 | 837.4 | 1191 |
 
 The rows from the LPO gain down are the project's own checks, which hold the
 low-pass shape, the replica, the comparator, the DAC and the core to the
@@ -86,17 +86,19 @@ or under mismatch:
 
 | figure | limit | result |
 |---|---|---|
-| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | 99.34 to 101.13, sigma 0.44% |
-| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | 99.00 to 101.51 kHz, 4 to 9 LSB |
-| trim margin, ss_hot with IBIAS at 90% (LSB) | at least 1 | 2 (f0 99.55 kHz) |
-| trim margin, ff_hot and ff_cold with IBIAS at 110% (LSB) | at least 1 | 2 and 3 (f0 100.64 and 100.68 kHz) |
-| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | -0.0012 to 0.0002 |
-| replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | 0.541, not met |
-| stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | 0.556, not met |
-| stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | 0.509, not met |
+| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | 98.98 to 101.32, sigma 0.70% |
+| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | 98.81 to 100.71 kHz, 2 to 9 LSB |
+| trim margin, ss_hot with IBIAS at 90% (LSB) | at least 1 | 1 (f0 99.67 kHz) |
+| trim margin, ff_hot and ff_cold with IBIAS at 110% (LSB) | at least 1 | 2 and 3 (f0 99.28 and 100.42 kHz) |
+| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | -0.0084 to -0.0058 |
+| replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | 0.567, not met |
+| stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | 0.487 |
+| stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | 0.478 |
 
-The three gm-match rows are not met and stand in `signoff/pending` with
-their attempts (see `doc/failures/bq_core-replica-match.rst`). The stretch
+The replica's gm-match row is not met and stands in `signoff/pending` with
+its attempts (see `doc/failures/bq_core-replica-match.rst`). The two stage 2
+rows are met on this run, within the spread that 20 samples give (0.556% and
+0.509% on the schematic). The stretch
 rows are met on these runs (f0 within 3% at every corner, supply current
 under 8 uA at tt). Runs outside CI (60 mismatch samples, forced offsets,
 forced codes, the crossings of the ranges and the comparator's noise) are
@@ -116,28 +118,30 @@ bq_core with its replica is drawn by a Magic Tcl script
 four bands and wires them itself. The input pairs of stage 1, the replica
 and stage 2 share one common-centroid array with dummies at its ends, so
 that the replica sees the same gradients as stage 1, and the tails and
-mirror loads are in common centroid too. `signoff run signoff/core.toml`
+mirror loads are in common centroid too. Stage 1 and the replica sit at one
+end of every band, so that their internal nodes stay short: their charge
+moves onto the ramp at every chop (see
+`doc/failures/bq_core-layout-chop-charge.rst`). `signoff run signoff/core.toml`
 checks it alone, extracted with capacitance only:
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| core f0 after the replica trim (kHz) | 94 to 106 | 97.66 | 97.89 | 97.14 | 97.11 | 97.44 |
+| core f0 after the replica trim (kHz) | 94 to 106 | 97.9 | 98.54 | 97.55 | 97.94 | 97.84 |
 
 | figure | value |
 |---|---|
 | DRC (KLayout deck and Magic) | clean |
 | LVS against the schematic without its wire-load estimates | match |
-| area (bq_core.area_um2) | 15,073 um2 (306 x 49 um) |
-| wiring capacitance (bq_core.wiring_fF) | 2,059 fF |
+| area (bq_core.area_um2) | 14,217 um2 (195 x 73 um) |
+| wiring capacitance (bq_core.wiring_fF) | 1,209 fF |
 | planted layout fault (a via3 without its cut) | caught by LVS |
 
 These figures come from the extracted layout, in one run of `signoff run
 signoff/core.toml` by `bash .ci/run` in a clean clone of this revision.
-The whole circuit still simulates the core's schematic. With the extracted
-core its two searches rail, because the long tracks give the replica's
-internal nodes 43 to 80 fF, whose charge moves onto the ramp at every chop
-(see `doc/failures/bq_core-layout-chop-charge.rst`). This is listed in
-`signoff/pending`.
+The core's f0 sits about 2% under the whole circuit's. At the code that
+the whole circuit calibrates to at tt (14 with the half cell), replica_chop
+gives a ramp gain of 1.290 rather than the 1.257 that core_trim trims to, so
+the two trims end at different points. The cause is not pinned down.
 
 ![bq_core layout](doc/figures/bq_core_layout.png)
 
