@@ -36,12 +36,7 @@ build/sar/bunting_sar.vvp: $(SAR_SOURCES)
 	iverilog -g2012 -Wall -o $@ $(SAR_SOURCES)
 
 # Draw the core in Magic (batch) and write its GDS
-layout: build/gds/bq_core.gds build/netlist/bq_core_lvs.spice
-
-# Write the core's netlist for LVS, without the wire-load estimates that the
-# drawn core replaces (generated from build/netlist/bq_core.spice)
-build/netlist/bq_core_lvs.spice: build/netlist/bq_core.spice
-	grep -v '^C' $< > $@
+layout: build/gds/bq_core.gds
 
 build/gds/bq_core.gds: layout/bq_core.tcl build/netlist/bq_core.spice
 	@mkdir -p build/gds

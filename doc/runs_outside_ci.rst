@@ -4,11 +4,13 @@ Runs outside CI
 These runs are too long or too special for CI. Each is a make target in
 ``offline/offline.mk`` that runs ``signoff sim`` on a configuration in
 ``offline/`` and writes into ``build/offline/``. Every figure below is from
-the schematic, with the revision that carries this file, and names its
-target. Failures are recorded as they came. The configurations in
-``offline/`` simulate bq_core's schematic with its wire-load estimates,
-while the sign-off simulates the drawn core extracted, so these runs have
-not been repeated on the layout.
+the schematic and names its target. Failures are recorded as they came.
+The runs were made before bq_core was drawn, on its schematic with wire-load
+estimates of 2 to 30 fF, and with the SAR of this revision (the replica held
+in its second chop state between windows). The core's schematic has since
+lost those estimates, because the sign-off simulates the drawn core
+extracted, and the configurations in ``offline/`` now simulate the schematic
+without them. These runs have not been repeated since.
 
 Mismatch at tt
 --------------

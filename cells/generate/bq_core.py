@@ -114,11 +114,6 @@ def stage1(prefix, x, inputs, tail_gate, straight, crossed, window, out, dump, t
     gate(f"MO{prefix}", x + 1200, 50, node, out, *window)
     gate(f"MH{prefix}", x + 1200, 200, node, dump, window[1], window[0])
 
-    for index, net in enumerate([dp, dn, kp, kn, ma, mb, qa, qb]):
-        s.cap(f"CW{prefix}{index}", x + 1900, -600 + 120 * index, "2f", net, "VSS",
-              "wire load, crossbar node" if notes and index == 0 else None)
-    for index, net in enumerate([diode, node, inp, inn]):
-        s.cap(f"CW{prefix}{index + 8}", x + 2200, -600 + 120 * index, "5f", net, "VSS", "wire load")
 
 
 # Stage 1, with the replica's switches held in their straight state
@@ -158,8 +153,6 @@ sink("KB", x2 + 2400, "KB", "KB",
 sink("KA", x2 + 2700, "KA", "KA")
 sink("HP", x2 + 1800, "KB", "HP")
 sink("LP", x2 + 2100, "KA", "LP")
-s.cap("CW2A", x2 + 3000, -600, "10f", "A2", "VSS", "wire load")
-s.cap("CW2B", x2 + 3000, -450, "10f", "B2", "VSS", "wire load")
 
 # Replica of stage 1
 x3 = 7500
@@ -177,17 +170,6 @@ gate("MRS", x4, -600, "RAMP", "RS", "RST", "RST_B", RAMPN, RAMPP,
 gate("MRT", x4, -400, "RS", "T2", "POL_B", "POL", RSN, RSP)
 gate("MRV", x4, -200, "RS", "VCM", "POL", "POL_B", RSN, RSP)
 
-# Wire loads
-s.text(x4, 0, "Wire loads", 0.35)
-s.cap("CWHP", x4, 100, "20f", "HP", "VSS", "wire load, HP runs from stage 2 to stage 1")
-s.cap("CWBP", x4, 250, "30f", "BP", "VSS", "wire load, BP runs from stage 1 to stage 2")
-s.cap("CWLP", x4, 400, "20f", "LP", "VSS", "wire load")
-s.cap("CWIB", x4 + 400, 100, "30f", "IB", "VSS", "wire load, tail bias line across the block")
-s.cap("CWVB", x4 + 400, 250, "20f", "VBPC", "VSS", "wire load, cascode bias line")
-s.cap("CWRA", x4 + 400, 400, "10f", "RAMP", "VSS", "wire load")
-s.cap("CWRS", x4 + 800, 100, "5f", "RS", "VSS", "wire load")
-s.cap("CWNT", x4 + 800, 250, "10f", "NTR", "VSS", "wire load")
-s.cap("CWNC", x4 + 800, 400, "20f", "VBNC", "VSS", "wire load, cascode bias line")
 
 s.write(ROOT + "bq_core.sch", "bq_core.py")
 symbol(ROOT + "bq_core.sym", PORTS)

@@ -131,7 +131,7 @@ checks it alone, extracted with capacitance only:
 | figure | value |
 |---|---|
 | DRC (KLayout deck and Magic) | clean |
-| LVS against the schematic without its wire-load estimates | match |
+| LVS against the schematic | match |
 | area (bq_core.area_um2) | 14,217 um2 (195 x 73 um) |
 | wiring capacitance (bq_core.wiring_fF) | 1,209 fF |
 | planted layout fault (a via3 without its cut) | caught by LVS |
