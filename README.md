@@ -203,7 +203,7 @@ To run the tests and the sign-off on a machine that is set up:
 
     make check
 
-The sign-off takes about 15 minutes on 8 cores, and `bash .ci/run` about 18.
+The two sign-offs take about 17 minutes on 8 cores, and `bash .ci/run` about 18.
 
 ## Make targets
 
