@@ -1,7 +1,7 @@
 """forced_code: OP and AC with the SAR pins held at a code from SIGNOFF_CODE, no calibration."""
 
 import os
-from bunting.benches import harness
+
 from bunting.benches import cal_ac, harness
 from bunting.ngspice import SimulationError, figure, signoff_env
 

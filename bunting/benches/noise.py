@@ -1,8 +1,8 @@
 """noise: calibrate in one ngspice process, then .noise of LPO at the frozen code in a second."""
 
 import re
+
 from bunting import measure
-from bunting.benches import harness
 from bunting.benches import cal_ac, harness
 from bunting.ngspice import SimulationError, figure, read_table, signoff_env
 

@@ -37,3 +37,9 @@ A mirror image of the two stages' switch groups equalised the output nodes
 (23.0 and 22.0 fF instead of 21.7 and 28.4 fF) but made the chop error
 -1.44 mV, so coupling from the replica's control lines matters more than the
 node totals, and it was not kept.
+
+While the upright PMOS loads were added, their diffusion shift of 0.1775 um
+put some terminal columns off the 5 nm grid. Magic then wrote one via2 only
+0.275 um wide, with no cut, into the GDS, which opened the mirror's gate
+node G1, and Magic's own DRC count did not show it (LVS did). The script
+now snaps every column to the grid.
