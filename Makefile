@@ -14,10 +14,11 @@ BENCH ?= cal_ac
 CODE ?= 16
 HALF ?= 0
 SAR_SOURCES := rtl/bunting_sar_cosim.sv rtl/bunting_sar.sv
+MODEL_OSDI := build/model/bunting_model.osdi
 
-.PHONY: all netlist cosim layout layout-png bench forced_code signoff test check clean
+.PHONY: all netlist cosim model layout layout-png area bench forced_code sar_tb sar_flow signoff test check clean
 
-all: netlist cosim layout
+all: netlist cosim model layout
 
 # Write cell SPICE from the xschem schematics
 netlist: $(NETLISTS)
@@ -35,6 +36,13 @@ build/sar/bunting_sar.vvp: $(SAR_SOURCES)
 	@mkdir -p build/sar
 	iverilog -g2012 -Wall -o $@ $(SAR_SOURCES)
 
+# Compile the Verilog-A model for ngspice (OSDI)
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/bunting_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Draw the core in Magic (batch) and write its GDS
 layout: build/gds/bq_core.gds
 
@@ -47,6 +55,11 @@ build/gds/bq_core.gds: layout/bq_core.tcl build/netlist/bq_core.spice
 layout-png: build/gds/bq_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/bq_core.gds doc/figures/bq_core_layout.png
 
+# Estimate the blocks' areas from the drawn core's (see the datasheet)
+CORE_AREA_UM2 ?= 14217
+area: netlist
+	$(PYTHON) -m bunting.area $(NETLISTS) spice/bunting_biquad.spice --drawn bq_core $(CORE_AREA_UM2)
+
 # Run one bench at one corner, nominal devices
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
@@ -55,6 +68,14 @@ bench: all
 forced_code: all
 	signoff sim offline/forced_code.toml forced_code --corner $(CORNER) --samples 0 \
 	  --at code=$(CODE) --at half=$(HALF) --out build/signoff/forced_code/$(CORNER)_$(CODE)_$(HALF)
+
+# Run the SAR's self-checking bench in Icarus
+sar_tb:
+	$(PYTHON) -m bunting.benches.sar_tb build/sar_tb
+
+# Take the SAR through the stock OpenROAD flow
+sar_flow:
+	$(PYTHON) -m bunting.benches.sar_flow build/sar_flow
 
 # Run the whole sign-off
 signoff: all
@@ -72,3 +93,4 @@ clean:
 
 # Runs outside CI
 include offline/offline.mk
+include offline/datasheet.mk

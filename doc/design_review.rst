@@ -45,23 +45,26 @@ First review
      - Q centred at 0.695 (R1 193 um long at 0.35 um), a 2-bit R1 trim held
        in reserve.
      - ``cal_ac`` q: 0.710 at tt, 0.550 at ff_cold, 0.885 at ss_hot. The
-       runs with the code forced one step either side come later.
+       runs with the code forced one step either side are in the record of
+       runs outside CI.
    * - DR3
      - Each search truncates, so the rounded mean errs by up to -4% of
        current.
      - major
      - Trials run half a unit below the code under test (see R1 below), and
        the half-unit cell applies the exact mean.
-     - The SAR's own bench with the target swept across a step comes later.
-       ``cal_ac`` f0 is 98.8 to 100.2 kHz over the five corners.
+     - ``sar_tb`` (Icarus) sweeps the target across a step in twentieths
+       in both polarities and checks each search and the mean against the
+       rounding rule: 136 calibrations, 0 failures. ``cal_ac`` f0 at every
+       corner.
    * - DR4
      - The 5-bit range is too narrow with a constant bias current.
      - major
      - IBIAS is PTAT. The DAC spans 2.17 to 2.19 with steps of at most 3.83%
        over the corners.
      - ``core_gm`` (rows dac_span and dac_step) and ``cal_ac``
-       trim_margin_lsb (5 to 14 LSB over the corners). The runs with IBIAS
-       at 90% and 110% come later (see R2).
+       trim_margin_lsb (5 to 14 LSB over the corners), and the rows
+       trim_ibias_low and trim_ibias_high with IBIAS at 90% and 110%.
    * - DR5
      - A 30 mV step compresses the replica's large-signal gm by 1 to 2.6%.
      - major
@@ -93,7 +96,7 @@ First review
      - minor
      - Both are counted. The offset limit is not met yet (see R2).
      - ``f0_mismatch`` (20 samples at tt): 97.8 to 104.0 kHz. The
-       forced-code runs come later.
+       forced-code runs are in the record of runs outside CI.
    * - DR10
      - Calibration and the frozen-code AC might see different mismatch
        draws.
@@ -130,7 +133,8 @@ Second review
        so each trial runs half a unit below its code and the search rounds.
        The final code is (a + b + 1) / 2 with the half cell on when a + b is
        even.
-     - The SAR's own bench comes later. ``cal_ac`` f0 at every corner.
+     - ``sar_tb`` checks every search's code against this rule and the
+       final code against the exact mean. ``cal_ac`` f0 at every corner.
    * - R2
      - Offset splits the two polarities' codes by up to +/-14% of gm, which
        the DAC span cannot hold at ss_hot with IBIAS at 90%.
@@ -200,7 +204,12 @@ the revision that carries this file unless another run is named.
      - major
      - The DAC's unit is IBIAS/40 instead of IBIAS/44, which centres the
        range between ss_hot at 90% and ff_hot at 110%.
-     - Rows trim_ibias_low and trim_ibias_high: 2 LSB at ss_hot with IBIAS at 90% (f0 99.55 kHz), 2 and 3 LSB at ff_hot and ff_cold with IBIAS at 110% (f0 100.64 and 100.68 kHz).
+     - Rows trim_ibias_low and trim_ibias_high: 1 LSB at ss_hot with IBIAS
+       at 90% (f0 99.67 kHz), 2 and 3 LSB at ff_hot and ff_cold with IBIAS
+       at 110% (f0 99.28 and 100.42 kHz), core extracted. Still open at
+       ss_cold with IBIAS at 90% (codes 31 and 30, margin 0, f0 100.49 kHz),
+       which the model's IBIAS record found. The row trim_ibias_low_cold
+       holds it and is listed in ``signoff/pending``.
    * - DR14
      - Stage 2's output mirrors lie outside the calibration loop (gain
        sigma about 2.35%).

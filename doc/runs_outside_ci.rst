@@ -9,8 +9,9 @@ The runs were made before bq_core was drawn, on its schematic with wire-load
 estimates of 2 to 30 fF, and with the SAR of this revision (the replica held
 in its second chop state between windows). The core's schematic has since
 lost those estimates, because the sign-off simulates the drawn core
-extracted, and the configurations in ``offline/`` now simulate the schematic
-without them. These runs have not been repeated since.
+extracted. The configurations in ``offline/`` include the sign-off's, so
+they now simulate the drawn core extracted too. The runs above the model's
+records have not been repeated since.
 
 Mismatch at tt
 --------------
@@ -163,3 +164,86 @@ Q stays inside 0.50 to 0.95 with the code one step either side of the
 calibrated one at both ends of the range. One code moves f0 by 2.1% at
 ff_cold and 1.1% at ss_hot, so the half-unit cell holds the rounding error
 of the mean under about 1%.
+
+Records on the model
+--------------------
+
+These runs use the Verilog-A model (``model/bunting_model.va``) with its
+parameters fitted at each corner to the block runs of bq_core (extracted),
+bq_dac, bq_cmp and bq_drv that the model bench makes, and the SAR's RTL in
+d_cosim. Each figure is the model's, not the transistors'.
+
+``make model-thd`` calibrates the model, then holds its code and applies a
+10 kHz tone through 1 kOhm, and reads THD at the model's LP node from 100 to
+300 us. The model has no output buffer, and its only nonlinearity is the
+tanh limit of each stage, fitted to a 100 mV swing of each stage at
+mid-scale. THD in % against the input amplitude:
+
+======== ========= ========= ========= ========= =========
+mVpp     tt        ss_cold   ff_hot    ss_hot    ff_cold
+======== ========= ========= ========= ========= =========
+10       0.0000091 0.0000112 0.0000053 0.0000266 0.0000088
+25       0.0000365 0.0000304 0.0000301 0.0000288 0.0000531
+50       0.000139  0.000121  0.000119  0.0000677 0.000212
+100      0.000552  0.000491  0.000475  0.000267  0.000846
+150      0.00124   0.00111   0.00107   0.000606  0.00190
+200      0.00221   0.00197   0.00190   0.00108   0.00339
+300      0.00497   0.00445   0.00429   0.00244   0.00765
+400      0.00886   0.00794   0.00764   0.00435   0.0136
+======== ========= ========= ========= ========= =========
+
+THD rises with the square of the amplitude, as a third-order term does,
+and stays far inside the specification's 2% up to 400 mVpp. The transistors
+give 0.005 to 0.010% at 50 mVpp (``thd`` in the sign-off), 40 to 80 times
+the model's, so the whole circuit's distortion at that level comes from
+parts that the model leaves out, such as the output buffer, and this record
+bounds only the core's share.
+
+``make model-ibias`` calibrates the model at every corner with IBIAS at 90%,
+95%, 100%, 105% and 110% of nominal. It prints the applied code (code plus
+half a step for the half cell), the trim margin (the least distance of
+either search's code from 0 or 31) and f0 at the calibrated code:
+
+======= ===== ===== ====== ======== =====
+corner  IBIAS code  margin f0 (kHz) Q
+======= ===== ===== ====== ======== =====
+tt      90%   19.5  12     99.81    0.755
+tt      100%  14.5  14     99.04    0.738
+tt      110%  10.5  10     98.44    0.725
+ss_cold 90%   31.5  0      100.22   0.937
+ss_cold 95%   28.5  3      100.38   0.932
+ss_cold 100%  25.5  6      100.15   0.924
+ss_cold 110%  20.5  11     99.81    0.909
+ff_hot  90%   9.5   9      98.87    0.602
+ff_hot  100%  5.5   5      97.97    0.588
+ff_hot  110%  2.5   2      97.78    0.580
+ss_hot  90%   31.5  0      99.95    0.976
+ss_hot  95%   28.5  3      100.10   0.971
+ss_hot  100%  25.5  6      99.89    0.962
+ss_hot  110%  20.5  11     99.56    0.948
+ff_cold 90%   10.5  10     98.38    0.574
+ff_cold 100%  6.5   6      97.60    0.561
+ff_cold 110%  3.5   3      97.52    0.555
+======= ===== ===== ====== ======== =====
+
+f0 stays within 97.5 to 100.8 kHz over all 25 points (the 95% and 105%
+points of every corner lie between their neighbours). Two points miss the
+project's trim margin of 1 LSB: at ss_cold and ss_hot with IBIAS at 90% both
+of the model's searches end on code 31. f0 is still within 0.3% there,
+because the target lies just above code 31, but nothing is left for offsets.
+The transistors hold 1 LSB at ss_hot with IBIAS at 90% (the sign-off row
+trim_ibias_low), so the model sits about one code above them there, which is
+inside the model's agreement (it calibrates one to one and a half codes
+below the transistors at tt and the ff corners). ss_cold with IBIAS at 90%
+is not a sign-off row and has not been run on the transistors. The model's
+Q reaches 0.976 at ss_hot with IBIAS at 90%, above the specification's 0.95,
+where the transistors give 0.938 (the sign-off's cal_ac run for the row
+f0_ibias_low, codes 30 and 30). The model's lag is fitted at code 16 only,
+so its Q is least accurate at the ends of the code range. These are
+recorded misses of the model and are not in CI.
+
+The transistors were then run at ss_cold with IBIAS at 90% (``signoff sim
+signoff/biquad.toml cal_ac --corner ss_cold --at ibias=0.9``): codes 31 and
+30, trim margin 0, f0 100.49 kHz, Q 0.902. The model's warning holds there,
+so the sign-off now has the row trim_ibias_low_cold, which is listed in
+``signoff/pending``.

@@ -69,3 +69,19 @@ forced-offset: all
 	@$(call offline_table,forced_offset_ff_hot)
 	$(call offline_sim,forced_offset_ff_cold,offline/forced_offset.toml,cal_ac --corner ff_cold --at ibias=1.1 --at vos_rep=$(VOS_REP) --at vos_cmp=$(VOS_CMP) --samples 0 -j $(OFFLINE_JOBS))
 	@$(call offline_table,forced_offset_ff_cold)
+
+# Long records on the model at every corner
+MODEL_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold
+MODEL_IBIAS := 0.90,0.95,1.00,1.05,1.10
+
+.PHONY: model-thd model-ibias
+
+# THD at the model's LP output against input amplitude
+model-thd: all
+	$(call offline_sim,model_thd,offline/model.toml,model_thd --corner $(MODEL_CORNERS) --samples 0 -j $(OFFLINE_JOBS))
+	@$(call offline_table,model_thd)
+
+# The model's calibration over IBIAS from 90% to 110%
+model-ibias: all
+	$(call offline_sim,model_ibias,offline/model.toml,model_cal --corner $(MODEL_CORNERS) --at ibias=$(MODEL_IBIAS) --samples 0 -j $(OFFLINE_JOBS))
+	@$(call offline_table,model_ibias)

@@ -48,8 +48,9 @@ xc2 lp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=60
 xc3 BPO VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * replica ramp and sampled reference, drawn beside C1
-* Crep is 6.4% smaller than C1, because the replica's gate charge at the step
-* and at the chop costs about that share of its ramp in both polarities.
+* Crep is 6.4% smaller than C1. The replica's lag and gate charge cost it
+* about 10% of its ramp at tt (the model bench's block runs measure it), and
+* HP and BP carry about 5% more device and wire capacitance than the ramp.
 * Cref equals Crep so that the comparator's kickback cancels.
 xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8

@@ -27,16 +27,6 @@ def simulate(rtl, folder):
     return int(match.group(1)), int(match.group(2)), run.stdout
 
 
-def mutant(folder, changes):
-    text = RTL.read_text()
-    for old, new in changes:
-        assert text.count(old) == 1, f"{old!r} not found once in the RTL"
-        text = text.replace(old, new)
-    path = folder / "bunting_sar.sv"
-    path.write_text(text)
-    return path
-
-
 def test_chop_and_swap_follow_the_trials(tmp_path):
     print("running the chop bench on the RTL")
     checks, failures, log = simulate(RTL, tmp_path)
@@ -60,7 +50,7 @@ def test_chop_and_swap_follow_the_trials(tmp_path):
      "chop cleared during the reset"),
     ([("chop   <= 1'b0;\n", "")], "chop left high after the mean"),
 ])
-def test_bench_catches_faulty_chop(tmp_path, changes, why):
+def test_bench_catches_faulty_chop(tmp_path, changes, why, rtl_mutant):
     print(f"running the chop bench on a mutant: {why}")
-    _, failures, _ = simulate(mutant(tmp_path, changes), tmp_path)
+    _, failures, _ = simulate(rtl_mutant(changes), tmp_path)
     assert failures > 0

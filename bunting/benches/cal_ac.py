@@ -17,19 +17,26 @@ def calibrate(folder):
     return values, tran, offset
 
 
+def pole_pair(path):
+    """Fit the pole pair at BP from an AC table of BP and LPO (or LP).
+
+    Returns the frequencies, f0, Q and the output's response.
+    """
+    ac = read_table(path, 4)
+    freq = ac[:, 0]
+    bp = ac[:, 1] + 1j * ac[:, 3]
+    output = ac[:, 5] + 1j * ac[:, 7]
+    f0, q = measure.fit_pole_pair(freq, bp, 10e3, 1e6)
+    return freq, f0, q, output
+
+
 def frozen_ac(folder, code, half):
     """Run biquad_ac.sp at a code and print the pole pair and the LPO response.
 
     Returns the HP offset at the operating point and the IBIAS scale that the deck used.
     """
     offset, scale = harness.frozen("biquad_ac.sp", folder, "ac", code, half)
-
-    # pole pair at BP, LPO response beside it
-    ac = read_table(folder / "ac.txt", 4)
-    freq = ac[:, 0]
-    bp = ac[:, 1] + 1j * ac[:, 3]
-    lpo = ac[:, 5] + 1j * ac[:, 7]
-    f0, q = measure.fit_pole_pair(freq, bp, 10e3, 1e6)
+    freq, f0, q, lpo = pole_pair(folder / "ac.txt")
     lpo_10k = measure.gain_at(freq, lpo, 10e3)
     lpo_100k = measure.gain_at(freq, lpo, 100e3)
 

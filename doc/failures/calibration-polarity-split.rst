@@ -25,3 +25,32 @@ difference builds up in the first 0.4 us of the window and in the settling
 after it, so it comes from the replica's response to the step edge rather
 than from its offset. It is listed under the offset-split finding in the
 design review.
+
+The model bench made the split visible. Its first model, whose replica and
+comparator had no polarity of their own, calibrated to 6 and 6 at ff_cold
+where the transistors gave 6 and 9, while the replica's block run (ideal
+taps through 10 kOhm, comparator on the ramp, code 6) integrated 1.249 and
+1.259 times the step in the two polarities, almost alike. Runs of the
+biquad_cal.sp deck at ff_cold with the sign-off's header, netlist (core
+extracted) and .spiceinit, saving RAMP, REF, T1, T2 and VCM, show where it
+comes from. The .spiceinit matters: without its ngbehavior=hsa the same deck
+gave codes 5 and 7. At
+the strobe REF sits 0.31 mV below VCM in polarity A (sampled from VCM) and
+0.76 mV below T2 in polarity B (sampled from T2), so A needs a ramp gain of
+1.243 and B one of 1.291. The step also kicks T1 by up to 53 mV, T2 by
+14 mV and VCM by 6 mV on the edge that opens the reference switch. A copy of
+the top level with the reference sample ended half a period earlier and the
+comparator reset at the start of the reset cycle (both driven from PWL
+sources in that copy only, not in the product) shows that the kick is not
+the main cause. REF settles to within 0.01 mV of T2 while it is sampled, and
+steps 1.33 mV below it when the switch opens, which is the transmission
+gate's charge injection at T2's level. It then relaxes through the switch's
+leakage to 0.78 mV below T2 at the strobe. In that copy the codes were 7 and
+8, with the same mean. Charge cancellation in the reference switch (a dummy
+half-size pair, or equal injection in both polarities) is the fix to try
+next. It has not been tried.
+
+The model bench's replica transient now uses the real ladder and Cref, and
+it sees the same effect at ff_cold: the reference ends 0.05 mV below VCM in
+A and 0.50 mV below T2 in B at the strobe. With those errors the model
+calibrates to 6 and 8 at ff_cold.

@@ -49,67 +49,105 @@ comparator are then powered down, and DONE is asserted.
 
 ## Results
 
-The whole circuit's figures are simulated with bq_core extracted from its
-drawn layout (capacitance only, see below) and the other blocks from their
-schematics, with nominal devices unless a mismatch run is named, from one run of `signoff run
-signoff/biquad.toml` by `bash .ci/run` in a clean clone of this revision.
-Supply current, noise and the rejection run are at tt only. The corners are
-those of the specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C,
-ff_hot at 1.98 V and 85 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and
-0 C, with the res and cap corners following the process).
+Each figure is marked with its source: **extracted** is the whole circuit
+with bq_core extracted from its drawn layout (capacitance only) and the
+other blocks from their schematics, **schematic** a block bench on the
+schematics, **model** the Verilog-A model with its parameters fitted to
+block runs at the same corner, and **logic** the SAR's RTL in Icarus or its
+routed netlist. All come from one run of `signoff run signoff/biquad.toml`
+on this revision, with nominal devices unless a mismatch run is named. The
+corners are those of the specification (tt at 1.8 V and 27 C, ss_cold at
+1.62 V and 0 C, ff_hot at 1.98 V and 85 C, ss_hot at 1.62 V and 85 C,
+ff_cold at 1.98 V and 0 C, with the res and cap corners following the
+process). The [datasheet](doc/datasheet.rst) has every figure, the
+uncalibrated spread, the area and the main curves.
 
-| figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| f0 (kHz) | 94 to 106 | 100 | 100 | 99.64 | 99.69 | 100.5 |
-| Q | 0.50 to 0.95 | 0.744 | 0.897 | 0.617 | 0.938 | 0.591 |
-| THD at LPO (%) | at most 2 | 0.0053 | 0.0052 | 0.0078 | 0.0096 | 0.0056 |
-| calibration (cycles) | at most 64 | 44 | 44 | 44 | 44 | 44 |
-| trim margin (LSB) | at least 1 | 14 | 6 | 5 | 6 | 6 |
-| supply current (uA) | at most 16 | 7.18 |  |  |  |  |
-| LPO noise, .noise estimate (uVrms) | at most 250 | 238.3 |  |  |  |  |
-| rejection, 10 kHz over 1 MHz (dB) | at least 30 | 37.83 |  |  |  |  |
-| buffer phase margin (deg) | at least 45 | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
-| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | -2.43 | -1.22 | -3.42 | -0.93 | -3.52 |
-| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | -80.14 | -81.47 | -78.68 | -82.11 | -77.56 |
-| replica linearity | at least 0.99 | 0.997 | 0.996 | 0.998 | 0.998 | 0.996 |
-| comparator threshold, A less B (mV) | -0.1 to 0.1 | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
-| DAC span | at least 2.1 | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
-| largest DAC step (%) | at most 4 | 3.79 | 3.78 | 3.82 | 3.78 | 3.82 |
-| output resistance at BP (MOhm) | at least 40 | 823.7 | 813.2 | 788.5 | 694.5 | 813.2 |
-| output resistance at HP (MOhm) | at least 40 | 1131 | 1044 | 1107 | 831.8 | 1180 |
-| output resistance at LP (MOhm) | at least 40 | 1142 | 1053 | 1117 | 837.4 | 1191 |
+| figure | limit | source | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| f0 (kHz) | 94 to 106 | extracted | 100.03 | 100.01 | 99.64 | 99.69 | 100.51 |
+| Q | 0.50 to 0.95 | extracted | 0.744 | 0.897 | 0.617 | 0.938 | 0.591 |
+| THD at LPO, 50 mVpp (%) | at most 2 | extracted | 0.0053 | 0.0052 | 0.0078 | 0.0096 | 0.0056 |
+| calibration (cycles) | at most 64 | extracted | 44 | 44 | 44 | 44 | 44 |
+| trim margin (LSB) | at least 1 | extracted | 14 | 6 | 5 | 6 | 6 |
+| supply current (uA) | at most 16 | extracted | 7.18 |  |  |  |  |
+| LPO noise, .noise estimate (uVrms) | at most 250 | extracted | 238.3 |  |  |  |  |
+| rejection, 10 kHz over 1 MHz (dB) | at least 30 | extracted | 37.83 |  |  |  |  |
+| model f0 against transistors (%) | at most 3 | model | 0.26 | 1.28 | 0.27 | 0.67 | 0.90 |
+| buffer phase margin (deg) | at least 45 | schematic | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | extracted | -2.43 | -1.22 | -3.42 | -0.93 | -3.52 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | extracted | -80.14 | -81.47 | -78.68 | -82.11 | -77.56 |
+| replica linearity | at least 0.99 | schematic | 0.997 | 0.996 | 0.998 | 0.998 | 0.996 |
+| comparator threshold, A less B (mV) | -0.1 to 0.1 | schematic | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
+| DAC span | at least 2.1 | schematic | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
+| largest DAC step (%) | at most 4 | schematic | 3.79 | 3.78 | 3.82 | 3.78 | 3.82 |
+| output resistance at BP (MOhm) | at least 40 | schematic | 823.7 | 813.2 | 788.5 | 694.5 | 813.2 |
+| output resistance at HP (MOhm) | at least 40 | schematic | 1131 | 1044 | 1107 | 831.8 | 1180 |
+| output resistance at LP (MOhm) | at least 40 | schematic | 1142 | 1053 | 1117 | 837.4 | 1191 |
 
-The rows from the LPO gain down are the project's own checks, which hold the
-low-pass shape, the replica, the comparator, the DAC and the core to the
-design's budgets. The same run gives these project rows at single corners
-or under mismatch:
+The rows from the buffer's phase margin down are the project's own checks,
+which hold the low-pass shape, the replica, the comparator, the DAC and the
+core to the design's budgets. The same run gives these rows at single
+corners or under mismatch:
 
-| figure | limit | result |
-|---|---|---|
-| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | 98.98 to 101.32, sigma 0.70% |
-| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | 98.81 to 100.71 kHz, 2 to 9 LSB |
-| trim margin, ss_hot with IBIAS at 90% (LSB) | at least 1 | 1 (f0 99.67 kHz) |
-| trim margin, ff_hot and ff_cold with IBIAS at 110% (LSB) | at least 1 | 2 and 3 (f0 99.28 and 100.42 kHz) |
-| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | -0.0084 to -0.0058 |
-| replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | 0.567, not met |
-| stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | 0.487 |
-| stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | 0.478 |
+| figure | limit | source | result |
+|---|---|---|---|
+| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | extracted | 98.98 to 101.32, sigma 0.70% |
+| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | extracted | 98.81 to 100.71 kHz, 2 to 9 LSB |
+| trim margin with IBIAS at 90%, ss_hot and ss_cold (LSB) | at least 1 | extracted | 1 at ss_hot (f0 99.67 kHz); 0 at ss_cold (codes 31 and 30, f0 100.49 kHz), not met |
+| trim margin with IBIAS at 110%, ff_hot and ff_cold (LSB) | at least 1 | extracted | 2 and 3 (f0 99.28 and 100.42 kHz) |
+| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | extracted | -0.0084 to -0.0058 |
+| replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | schematic | 0.567, not met |
+| stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | schematic | 0.487 |
+| stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | schematic | 0.478 |
+| SAR bench: failures, and unknown outputs after reset | 0 and 0 | logic | 0 and 0 |
+| SAR setup and hold slack, slow and fast corners, 5% derate (ns) | at least 0 | logic | 296.67 and 0.240 |
+| SAR routing and antenna violations | 0 | logic | 0 |
 
 The replica's gm-match row is not met and stands in `signoff/pending` with
-its attempts (see `doc/failures/bq_core-replica-match.rst`). The two stage 2
-rows are met on this run, within the spread that 20 samples give (0.556% and
-0.509% on the schematic). The stretch
-rows are met on these runs (f0 within 3% at every corner, supply current
-under 8 uA at tt). Runs outside CI (60 mismatch samples, forced offsets,
-forced codes, the crossings of the ranges and the comparator's noise) are
-recorded in `doc/runs_outside_ci.rst`. The comparator's offset, forced to 3
-sigma, still pushes one search onto a rail at the ends of the trim range,
-which is listed in `signoff/pending` with its three attempts (see
-`doc/failures/calibration-offset-split.rst`).
+its attempts (see `doc/failures/bq_core-replica-match.rst`). The trim
+margin at ss_cold with IBIAS at 90% is not met either: the 5-bit DAC's span
+cannot hold both ends of the IBIAS range at both ends of the process with a
+code to spare, which the model's IBIAS record found first. It stands in
+`signoff/pending` with its reason, and no fix has been tried yet. The stretch
+rows are met on this run (f0 within 3% at every corner, supply current
+under 8 uA at tt). The comparator's offset, forced to 3 sigma, still pushes
+one search onto a rail at the ends of the trim range, which is listed in
+`signoff/pending` with its three attempts (see
+`doc/failures/calibration-offset-split.rst`). Runs outside CI (mismatch,
+forced offsets and codes, the crossings of the ranges, the comparator's
+noise, the uncalibrated spread and the records on the model) are in
+`doc/runs_outside_ci.rst`.
 
-The Verilog-A model, the SAR's own bench and its OpenROAD flow and the
-datasheet are not built yet, so their rows cannot pass, and the verdict is
-SIGNOFF OPEN.
+## The model
+
+`model/bunting_model.va` is a continuous-time Verilog-A model of the
+biquad, the replica and the comparator, compiled by OpenVAF (`make model`)
+and loaded through the configuration's osdi list. It contains the DAC as a
+base current and one current for each bit, each stage's gm as a quadratic
+in the DAC current with a one-pole lag and a tanh limit, C1, C2, C3, R1 and
+R2, the node capacitance at HP, BP, LP and the ramp, the replica's
+integration of the step onto Crep less the share that a trial loses in
+each polarity, and the comparator's threshold at 1.257 times the step with
+the sampled reference's error in each polarity. The model bench
+(`bunting/benches/model.py`) fits every parameter at the corner it runs at:
+
+| parameter | block run |
+|---|---|
+| DAC base and bit currents | bq_dac into bq_core, every code with the half cell on and three with it off |
+| gm1, gm2 (X+) and gm2m (X-) against the DAC current | bq_core (extracted), the same states, DC |
+| lag of each stage | bq_core, phase of each gm at 100 kHz, code 16 |
+| tanh limit of each stage | bq_core, a 100 mV swing of each stage's input, code 16 |
+| output conductance and node capacitance at HP, BP, LP and the ramp | bq_core with bq_cmp on the ramp, AC at 100 kHz |
+| C1, C2, C3, Crep, R1, R2 | the kit's devices at the top level's sizes |
+| share of the ramp lost in a trial, and the reference's error at the strobe, in each polarity | the replica with bq_ladder, Crep, Cref and bq_cmp (fired as in the IP), two chopped trials at code 16 |
+
+The bench then calibrates the model with the SAR's RTL in d_cosim, runs AC
+at the model's code in a second ngspice process, runs the whole circuit on
+transistors at the same corner (calibration, then AC at its code), and
+prints both f0 and their difference. The planted fault
+`tests/faults/c3_short_side.patch` draws C3 10% short in the top level,
+which moves f0 by about 5% where the model, which reads C3 at its intended
+size, does not follow, and the model row fails.
 
 ## Drawn core
 
@@ -141,7 +179,10 @@ signoff/core.toml` by `bash .ci/run` in a clean clone of this revision.
 The core's f0 sits about 2% under the whole circuit's. At the code that
 the whole circuit calibrates to at tt (14 with the half cell), replica_chop
 gives a ramp gain of 1.290 rather than the 1.257 that core_trim trims to, so
-the two trims end at different points. The cause is not pinned down.
+the two trims end at different points. Neither bench has the comparator on
+the ramp. The model bench measures 96 fF on the ramp with bq_core and the
+comparator together at tt (2% of Crep), which is a likely share of the
+difference, but the core's own part of it has not been measured apart.
 
 ![bq_core layout](doc/figures/bq_core_layout.png)
 
@@ -162,6 +203,10 @@ yet, stands in `signoff/pending` with its reason.
 | block testbenches | `benches/core_gm.sp`, `replica_dc.sp`, `replica_chop.sp`, `cmp_pol.sp`, `cmp_noise.sp`, `core_trim.sp`; `fsf_stab` and `core_trim` in `bunting/benches/` |
 | measurements | `bunting/measure.py`, `bunting/cmp_noise.py`, `offline/summary.py`, tested in `tests/` |
 | layout of the core (Magic Tcl) | `layout/bq_core.tcl`; picture by `layout/plot_layout.py` |
+| Verilog-A model | `model/bunting_model.va`, fitted and compared by `bunting/benches/model.py` with `benches/model_*.sp` and `bunting/model_fit.py` |
+| SAR testbench | `benches/sar_tb.sv` around the loop model `benches/sar_loop.sv`, run by `bunting/benches/sar_tb.py` |
+| SAR flow | `flow/sar/config.mk`, `constraint.sdc` and `final_timing.tcl` around the stock OpenROAD flow, run by `bunting/benches/sar_flow.py` |
+| datasheet | `doc/datasheet.rst`, its figures by `bunting/datasheet.py` and its area estimate by `bunting/area.py` |
 | sign-off configurations | `signoff/biquad.toml` (the whole circuit) and `signoff/core.toml` (the drawn core), each including its locked limits |
 | runs outside CI | `offline/` (configurations and `offline.mk`), results in `doc/runs_outside_ci.rst` |
 | design review and failure notes | `doc/design_review.rst`, `doc/failures/` |
@@ -187,9 +232,11 @@ bias, ten trials of four cycles, and two to apply the mean and power down.
 ## Getting started
 
 You need the SKY130 PDK at `$PDK_ROOT`, ngspice 45 with the d_cosim code
-model and Icarus Verilog's ivlng library, xschem, Icarus Verilog, Magic,
-Python 3 with numpy, scipy and pytest (and KLayout's Python module in
-`$PYTHON_EXE` for the layout picture), and the sign-off command `signoff`. `signoff`
+model and Icarus Verilog's ivlng library, xschem, Icarus Verilog, OpenVAF,
+Magic, Yosys, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, Python 3
+with numpy, scipy and pytest (matplotlib for the datasheet's figures, and
+KLayout's Python module in `$PYTHON_EXE` for the layout picture), and the
+sign-off command `signoff`. `signoff`
 is the project's sign-off tool. Its last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
@@ -211,6 +258,10 @@ The two sign-offs take about 17 minutes on 8 cores, and `bash .ci/run` about 18.
 |---|---|
 | `make netlist` | writes the cells' SPICE from the xschem schematics into `build/netlist/` |
 | `make cosim` | compiles the SAR logic for d_cosim into `build/sar/` |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/` |
+| `make sar_tb` | runs the SAR's self-checking Icarus testbench |
+| `make sar_flow` | takes the SAR through the stock OpenROAD flow into `build/sar_flow/` and prints its slack and violations |
+| `make area` | prints the blocks' device areas and the area estimate of the datasheet |
 | `make layout` | draws bq_core in Magic into `build/gds/bq_core.gds` and writes its LVS netlist |
 | `make layout-png` | redraws `doc/figures/bq_core_layout.png` from the GDS |
 | `make bench BENCH=cal_ac CORNER=tt` | runs one bench at one corner with nominal devices |
@@ -223,6 +274,11 @@ The two sign-offs take about 17 minutes on 8 cores, and `bash .ci/run` about 18.
 | `make crossings` | runs each block's bench at the crossings of the specification's ranges |
 | `make cmp-noise` | measures the comparator's input-referred noise from an S-curve |
 | `make offset-sigmas` | measures the comparator's and the replica's offset sigmas over 20 samples |
+| `make model-thd` | THD at the model's LP output against input amplitude, every corner |
+| `make model-ibias` | the model's calibration with IBIAS from 90% to 110%, every corner |
+| `make uncal-spread` | f0 at the SAR's reset code at every corner and over 20 mismatch samples |
+| `make cal-spread` | the calibrated spread beside it |
+| `make datasheet-plots` | makes the runs behind the datasheet's figures and redraws them in `doc/figures/` |
 
 The targets below `make check` are runs outside CI. Their results are
 recorded in `doc/runs_outside_ci.rst`.
