@@ -192,8 +192,8 @@ Records on the model
 stays below 0.014% up to 400 mVpp at every corner, rising with the square
 of the amplitude. It is 40 to 80 times below the transistors' at 50 mVpp,
 because the model has no output buffer and no nonlinearity but the stages'
-tanh limit. Over IBIAS from 90% to 110% the model calibrates to 97.5 to
-100.8 kHz at every corner. Both of its searches end on code 31 at ss_cold
+tanh limit. Over IBIAS from 90% to 110% the model calibrates to 98.8 to
+101.5 kHz at every corner. Both of its searches end on code 31 at ss_cold
 and ss_hot with IBIAS at 90%, and its Q reaches 0.976 at ss_hot with IBIAS
 at 90%, so the trim range and Q have no margin at that end.
 

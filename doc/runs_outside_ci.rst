@@ -170,8 +170,8 @@ Records on the model
 
 These runs use the Verilog-A model (``model/bunting_model.va``) with its
 parameters fitted at each corner to the block runs of bq_core (extracted),
-bq_dac, bq_cmp and bq_drv that the model bench makes, and the SAR's RTL in
-d_cosim. Each figure is the model's, not the transistors'.
+bq_dac, bq_ladder, bq_cmp and bq_drv that the model bench makes, and the
+SAR's RTL in d_cosim. Each figure is the model's, not the transistors'.
 
 ``make model-thd`` calibrates the model, then holds its code and applies a
 10 kHz tone through 1 kOhm, and reads THD at the model's LP node from 100 to
@@ -183,13 +183,13 @@ mid-scale. THD in % against the input amplitude:
 mVpp     tt        ss_cold   ff_hot    ss_hot    ff_cold
 ======== ========= ========= ========= ========= =========
 10       0.0000091 0.0000112 0.0000053 0.0000266 0.0000088
-25       0.0000365 0.0000304 0.0000301 0.0000288 0.0000531
-50       0.000139  0.000121  0.000119  0.0000677 0.000212
-100      0.000552  0.000491  0.000475  0.000267  0.000846
-150      0.00124   0.00111   0.00107   0.000606  0.00190
-200      0.00221   0.00197   0.00190   0.00108   0.00339
-300      0.00497   0.00445   0.00429   0.00244   0.00765
-400      0.00886   0.00794   0.00764   0.00435   0.0136
+25       0.0000367 0.0000306 0.0000303 0.0000289 0.0000535
+50       0.000140  0.000122  0.000120  0.0000682 0.000213
+100      0.000555  0.000494  0.000477  0.000269  0.000852
+150      0.00125   0.00112   0.00107   0.000611  0.00192
+200      0.00222   0.00199   0.00191   0.00109   0.00341
+300      0.00500   0.00448   0.00430   0.00246   0.00770
+400      0.00891   0.00799   0.00767   0.00439   0.0137
 ======== ========= ========= ========= ========= =========
 
 THD rises with the square of the amplitude, as a third-order term does,
@@ -207,35 +207,35 @@ either search's code from 0 or 31) and f0 at the calibrated code:
 ======= ===== ===== ====== ======== =====
 corner  IBIAS code  margin f0 (kHz) Q
 ======= ===== ===== ====== ======== =====
-tt      90%   19.5  12     99.81    0.755
-tt      100%  14.5  14     99.04    0.738
-tt      110%  10.5  10     98.44    0.725
+tt      90%   20    11     100.46   0.761
+tt      100%  15    14     99.77    0.745
+tt      110%  11    10     99.25    0.732
 ss_cold 90%   31.5  0      100.22   0.937
-ss_cold 95%   28.5  3      100.38   0.932
-ss_cold 100%  25.5  6      100.15   0.924
-ss_cold 110%  20.5  11     99.81    0.909
-ff_hot  90%   9.5   9      98.87    0.602
-ff_hot  100%  5.5   5      97.97    0.588
-ff_hot  110%  2.5   2      97.78    0.580
+ss_cold 95%   29.5  1      101.45   0.945
+ss_cold 100%  26.5  4      101.29   0.937
+ss_cold 110%  21.5  9      101.09   0.924
+ff_hot  90%   10    8      99.69    0.608
+ff_hot  100%  6.5   5      99.91    0.601
+ff_hot  110%  3     2      98.76    0.587
 ss_hot  90%   31.5  0      99.95    0.976
-ss_hot  95%   28.5  3      100.10   0.971
-ss_hot  100%  25.5  6      99.89    0.962
-ss_hot  110%  20.5  11     99.56    0.948
-ff_cold 90%   10.5  10     98.38    0.574
-ff_cold 100%  6.5   6      97.60    0.561
-ff_cold 110%  3.5   3      97.52    0.555
+ss_hot  95%   29    2      100.54   0.977
+ss_hot  100%  26    5      100.36   0.968
+ss_hot  110%  21    10     100.09   0.955
+ff_cold 90%   11    9      99.26    0.580
+ff_cold 100%  7.5   6      99.61    0.575
+ff_cold 110%  4.5   3      99.70    0.569
 ======= ===== ===== ====== ======== =====
 
-f0 stays within 97.5 to 100.8 kHz over all 25 points (the 95% and 105%
+f0 stays within 98.8 to 101.5 kHz over all 25 points (the 95% and 105%
 points of every corner lie between their neighbours). Two points miss the
 project's trim margin of 1 LSB: at ss_cold and ss_hot with IBIAS at 90% both
 of the model's searches end on code 31. f0 is still within 0.3% there,
 because the target lies just above code 31, but nothing is left for offsets.
 The transistors hold 1 LSB at ss_hot with IBIAS at 90% (the sign-off row
 trim_ibias_low), so the model sits about one code above them there, which is
-inside the model's agreement (it calibrates one to one and a half codes
-below the transistors at tt and the ff corners). ss_cold with IBIAS at 90%
-is not a sign-off row and has not been run on the transistors. The model's
+inside the model's agreement (it calibrates one code above the
+transistors at the ss corners with nominal IBIAS). ss_cold with IBIAS at 90%
+was not a sign-off row when this record was first made. The model's
 Q reaches 0.976 at ss_hot with IBIAS at 90%, above the specification's 0.95,
 where the transistors give 0.938 (the sign-off's cal_ac run for the row
 f0_ibias_low, codes 30 and 30). The model's lag is fitted at code 16 only,
