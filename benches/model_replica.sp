@@ -1,4 +1,4 @@
-* replica ramp and sampled reference for the model: two chopped trials
+* replica ramp and sampled reference for the model: two chopped trials at a code
 .param ibias=1
 .include header.spice
 .include cells.spice

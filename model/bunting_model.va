@@ -66,8 +66,10 @@ module bunting_model(vin, vcm, hp, bp, lp, ramp, cmp, d0, d1, d2, d3, d4, half,
 
     // replica and comparator
     parameter real crep = 4.68e-12 from (0:inf);
-    parameter real ramp_loss_a = 0 from [0:1);
-    parameter real ramp_loss_b = 0 from [0:1);
+    parameter real ramp_loss_a0 = 0;
+    parameter real ramp_loss_a1 = 0;
+    parameter real ramp_loss_b0 = 0;
+    parameter real ramp_loss_b1 = 0;
     parameter real vs = 0.022 from (0:inf);
     parameter real threshold = 1.257 from (0:inf);
     parameter real ref_err_a = 0;
@@ -78,7 +80,7 @@ module bunting_model(vin, vcm, hp, bp, lp, ramp, cmp, d0, d1, d2, d3, d4, half,
     parameter real g_leak = 1e-12 from (0:inf);
 
     real b0, b1, b2, b3, b4, bh, en, sp, sa, sr;
-    real i_dac, gm1, gm2, gm2m, lim1, lim2;
+    real i_dac, gm1, gm2, gm2m, lim1, lim2, loss_a, loss_b;
     real v_reset, v_ref, i_rep;
 
     analog function real level;
@@ -140,8 +142,11 @@ module bunting_model(vin, vcm, hp, bp, lp, ramp, cmp, d0, d1, d2, d3, d4, half,
 
         // replica: stage 1's copy integrates +Vs (A) or -Vs (B) onto Crep
         // and the comparator's input inside the window, less the share that
-        // its lag and gate charge cost a trial
-        i_rep = (1 - ramp_loss_a * (1 - sp) - ramp_loss_b * sp) * lim1 * tanh(gm1 * vs / lim1);
+        // its lag and gate charge cost a trial, which falls as its current
+        // rises
+        loss_a = ramp_loss_a0 + ramp_loss_a1 * i_dac;
+        loss_b = ramp_loss_b0 + ramp_loss_b1 * i_dac;
+        i_rep = (1 - loss_a * (1 - sp) - loss_b * sp) * lim1 * tanh(gm1 * vs / lim1);
         I(ramp) <+ (crep + cp_ramp) * ddt(V(ramp));
         I(ramp) <+ -en * sa * (1 - 2 * sp) * i_rep;
 

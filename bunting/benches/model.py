@@ -7,12 +7,13 @@ import numpy as np
 
 from bunting import measure, model_fit
 from bunting.benches import cal_ac, harness
-from bunting.ngspice import SimulationError, corner_vdd, figure, read_table, signoff_env
+from bunting.ngspice import SimulationError, corner_vdd, figure, read_table, run_deck, signoff_env
 
 MODEL = "bunting_model"
 FREQ = 100e3
 WINDOW = 2e-6
 VCM = 0.9
+REPLICA_CODES = (8, 24)
 
 
 def block_parameters(folder):
@@ -49,21 +50,37 @@ def block_parameters(folder):
     for name, suffix in (("gm1", "1"), ("gm2", "2"), ("gm2m", "2m")):
         params[f"tau{suffix}"] = model_fit.lag(gains[name], FREQ)
 
-    # replica's ramp and the sampled reference at code 16 with the half cell
-    # off, as in a trial
-    values = harness.results(harness.simulate("model_replica.sp", folder, "replica"))
-    step, gain_a, gain_b, params["ref_err_a"], params["ref_err_b"] = harness.need(
-        values, "replica_step", "replica_gain_a", "replica_gain_b", "ref_err_a", "ref_err_b")
-    current = params["i_base"] + params["i_bit4"]
-    gm = params["gm1_0"] + params["gm1_1"] * current + params["gm1_2"] * current ** 2
-    limit = params["sat1"] * current
-    output = limit * np.tanh(gm * step / limit)
-    ramp_capacitance = params["crep"] + params["cp_ramp"]
-    for side, gain in (("a", gain_a), ("b", gain_b)):
-        params[f"ramp_loss_{side}"] = model_fit.ramp_loss(gain, step, WINDOW, ramp_capacitance, output)
-    print(f"replica at code 16: ramp gain {gain_a:.4f} (A) and {gain_b:.4f} (B) on a {1e3 * step:.2f} mV step, "
-          f"reference {1e3 * params['ref_err_a']:+.3f} mV (A) and {1e3 * params['ref_err_b']:+.3f} mV (B) "
-          "off its tap", flush=True)
+    # replica's ramp and the sampled reference at two codes with the half
+    # cell off, as in a trial, and the ramp loss as a line in the DAC current
+    deck = (harness.DECKS / "model_replica.sp").read_text()
+    if deck.count(".param code=16 half=0") != 1:
+        raise SimulationError("model_replica.sp has no code parameter to set")
+    losses = {"a": [], "b": []}
+    errors = {"a": [], "b": []}
+    currents = []
+    for code in REPLICA_CODES:
+        (Path(folder) / "model_replica_run.sp").write_text(
+            deck.replace(".param code=16 half=0", f".param code={code} half=0"))
+        values = harness.results(run_deck(Path(folder) / "model_replica_run.sp", folder, f"replica_{code}"))
+        step, gain_a, gain_b, error_a, error_b = harness.need(
+            values, "replica_step", "replica_gain_a", "replica_gain_b", "ref_err_a", "ref_err_b")
+        current = params["i_base"] + sum(params[f"i_bit{bit}"] for bit in range(5) if code >> bit & 1)
+        gm = params["gm1_0"] + params["gm1_1"] * current + params["gm1_2"] * current ** 2
+        limit = params["sat1"] * current
+        output = limit * np.tanh(gm * step / limit)
+        ramp_capacitance = params["crep"] + params["cp_ramp"]
+        currents.append(current)
+        for side, gain, error in (("a", gain_a, error_a), ("b", gain_b, error_b)):
+            losses[side].append(model_fit.ramp_loss(gain, step, WINDOW, ramp_capacitance, output))
+            errors[side].append(error)
+        print(f"replica at code {code}: ramp gain {gain_a:.4f} (A) and {gain_b:.4f} (B) on a "
+              f"{1e3 * step:.2f} mV step, reference {1e3 * error_a:+.3f} mV (A) and "
+              f"{1e3 * error_b:+.3f} mV (B) off its tap", flush=True)
+    for side in "ab":
+        slope = (losses[side][1] - losses[side][0]) / (currents[1] - currents[0])
+        params[f"ramp_loss_{side}0"] = losses[side][0] - slope * currents[0]
+        params[f"ramp_loss_{side}1"] = slope
+        params[f"ref_err_{side}"] = float(np.mean(errors[side]))
 
     for name, value in misfits.items():
         print(f"fit of {name}: largest misfit {100 * value:.3f}%", flush=True)

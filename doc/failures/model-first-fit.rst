@@ -26,10 +26,16 @@ that alone it calibrated to 14.5 at tt against the transistors' 15, with Q
 corners. The largest difference, at ff_cold, was the transistors' polarity
 split (codes 6 and 9 against the model's 6 and 6).
 
-The replica's transient now runs with the real ladder, Cref and the
-comparator firing half a period after each window, and gives the ramp loss
+The replica's transient then ran with the real ladder, Cref and the
+comparator firing half a period after each window, and gave the ramp loss
 and the reference's error at the strobe for each polarity apart (at
-ff_cold, 0.05 mV below VCM in A and 0.50 mV below T2 in B). The model takes
-both. It then calibrates to the transistors' codes at tt and ff_hot, to 6
-and 8 against 6 and 9 at ff_cold, and one code above them at the ss
-corners, and its f0 agrees within 0.26 to 1.28% over the five corners.
+ff_cold, 0.05 mV below VCM in A and 0.50 mV below T2 in B). With both the
+model agreed within 0.26 to 1.28%, but its codes sat one to two codes above
+the transistors' at the ss corners, where the calibration lands near code
+24 while the loss was measured at code 16. The loss falls as the replica's
+current rises (at tt, from 9.6% at code 8 to 8.2% at code 24 in polarity
+A), because its lag shortens. The bench now runs the transient at codes 8
+and 24 and gives the model the loss as a line in the DAC current. The
+model's codes then lie within half a code of the transistors' at every
+corner, and its f0 agrees within 0.19 to 0.96% (model bench, DAC unit at
+IBIAS/39).
