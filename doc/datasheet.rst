@@ -21,16 +21,25 @@ Sources of the figures
 
 Every figure below names its source in the column or line beside it.
 
-=========  =====================================================================================================================================================================================
-source     meaning
-=========  =====================================================================================================================================================================================
-extracted  the whole circuit with bq_core extracted from its drawn layout (capacitance only) and the other blocks from their schematics, in ``signoff run signoff/biquad.toml`` on this revision
-schematic  a block bench on the blocks' schematics (bq_core extracted where it takes part), in the same run
-core       bq_core alone, extracted, in ``signoff run signoff/core.toml`` on this revision
-model      the Verilog-A model (``model/bunting_model.va``) with its parameters fitted at each corner to block runs, in the model bench of the same run, or in the make target named beside it
-logic      the SAR's RTL in Icarus (``sar_tb``) or its routed netlist from the stock OpenROAD flow (``sar_flow``), in the same run
-estimate   computed from device sizes, as said beside it
-=========  =====================================================================================================================================================================================
+extracted
+    The whole circuit with bq_core extracted from its drawn layout
+    (capacitance only) and the other blocks from their schematics, in
+    ``signoff run signoff/biquad.toml`` on this revision.
+schematic
+    A block bench on the blocks' schematics (bq_core extracted where it takes
+    part), in the same run.
+core
+    bq_core alone, extracted, in ``signoff run signoff/core.toml`` on this
+    revision.
+model
+    The Verilog-A model (``model/bunting_model.va``) with its parameters
+    fitted at each corner to block runs, in the model bench of the same run,
+    or in the make target named beside it.
+logic
+    The SAR's RTL in Icarus (``sar_tb``), or its routed netlist from the stock
+    OpenROAD flow (``sar_flow``), in the same run.
+estimate
+    Computed from device sizes, as said beside it.
 
 The corners are those of the specification: tt (1.80 V, 27 C), ss_cold
 (1.62 V, 0 C), ff_hot (1.98 V, 85 C), ss_hot (1.62 V, 85 C) and ff_cold
@@ -78,54 +87,53 @@ LPO load     2 pF
 Characteristics
 ---------------
 
-=======================================  =============  =========  ======  =======  =======  =======  =======
-figure                                   limit          source     tt      ss_cold  ff_hot   ss_hot   ff_cold
-=======================================  =============  =========  ======  =======  =======  =======  =======
-f0 after calibration (kHz)               94 to 106      extracted  100.03  100.01   99.64    99.69    100.51
-Q after calibration                      0.50 to 0.95   extracted  0.744   0.897    0.617    0.938    0.591
-THD at LPO, 50 mVpp at 10 kHz (%)        at most 2      extracted  0.0053  0.0052   0.0078   0.0096   0.0056 
-calibration (cycles)                     at most 64     extracted  44      44       44       44       44
-trim margin (LSB)                        at least 1     extracted  14      6        5        6        6
-supply current (uA)                      at most 16     extracted  7.18
-LPO noise, 100 Hz to 1 MHz (uVrms)       at most 250    extracted  238.3
+=======================================  =============  =========  =======  ========  ========  ========  ========
+figure                                   limit          source     tt       ss_cold   ff_hot    ss_hot    ff_cold
+=======================================  =============  =========  =======  ========  ========  ========  ========
+f0 after calibration (kHz)               94 to 106      extracted  100.04   100.34    100.18    99.98     101.26
+Q after calibration                      0.50 to 0.95   extracted  0.744    0.900     0.620     0.941     0.596
+THD at LPO, 50 mVpp at 10 kHz (%)        at most 2      extracted  0.0053   0.0052    0.0078    0.0097    0.0056
+calibration (cycles)                     at most 64     extracted  44       44        44        44        44
+trim margin (LSB)                        at least 1     extracted  13       7         4         7         6
+supply current (uA)                      at most 16     extracted  7.20
+LPO noise, 100 Hz to 1 MHz (uVrms)       at most 250    extracted  238.4
 rejection, 10 kHz over 1 MHz (dB)        at least 30    extracted  37.83
-LPO gain, 100 kHz over 10 kHz (dB)       -7 to 0        extracted  -2.43   -1.22    -3.42    -0.93    -3.52
-LPO phase, 100 kHz against 10 kHz (deg)  -95 to -65     extracted  -80.14  -81.47   -78.68   -82.11   -77.56
-model f0 after calibration (kHz)                        model      99.77   101.29   99.91    100.36    99.60
-model Q after calibration                               model      0.745   0.937    0.601    0.968    0.575
-model f0 against transistors (%)         at most 3      model      0.26    1.28     0.27     0.67     0.90
-buffer phase margin (deg)                at least 45    schematic  63.35   65.52    61.69    67.87    59.43
-replica linearity                        at least 0.99  schematic  0.997   0.996    0.998    0.998    0.996
-comparator threshold, A less B (mV)      -0.1 to 0.1    schematic  -0.014  -0.016   -0.012   -0.017   -0.012
-DAC span                                 at least 2.1   schematic  2.18    2.17     2.19     2.17     2.19
-largest DAC step (%)                     at most 4      schematic  3.79    3.78     3.82     3.78     3.82
-output resistance at BP (MOhm)           at least 40    schematic  823.7   813.2    788.5    694.5    813.2
-output resistance at HP (MOhm)           at least 40    schematic  1131    1044     1107     831.8    1180
-output resistance at LP (MOhm)           at least 40    schematic  1142    1053     1117     837.4    1191
-core f0 after its own trim (kHz)         94 to 106      core       97.90   98.54    97.55    97.94    97.84
-=======================================  =============  =========  ======  =======  =======  =======  =======
+LPO gain, 100 kHz over 10 kHz (dB)       -7 to 0        extracted  -2.43    -1.16     -3.35     -0.89     -3.43
+LPO phase, 100 kHz against 10 kHz (deg)  -95 to -65     extracted  -80.13   -81.20    -78.43    -81.86    -77.24
+model f0 after calibration (kHz)                        model      100.63   100.54    100.48    100.22    100.28
+model Q after calibration                               model      0.750    0.925     0.604     0.964     0.578
+model f0 against transistors (%)         at most 3      model      0.59     0.19      0.30      0.24      0.96
+buffer phase margin (deg)                at least 45    schematic  63.35    65.52     61.69     67.87     59.43
+replica linearity                        at least 0.99  schematic  0.997    0.996     0.998     0.998     0.996
+comparator threshold, A less B (mV)      -0.1 to 0.1    schematic  -0.014   -0.016    -0.012    -0.017    -0.012
+DAC span                                 at least 2.1   schematic  2.18     2.17      2.19      2.17      2.19
+largest DAC step (%)                     at most 4      schematic  3.79     3.78      3.82      3.78      3.82
+output resistance at BP (MOhm)           at least 40    schematic  811.6    799.8     777.6     677.5     801.6
+output resistance at HP (MOhm)           at least 40    schematic  1117     1028      1094      809.2     1167
+output resistance at LP (MOhm)           at least 40    schematic  1127     1037      1104      814.4     1178
+core f0 after its own trim (kHz)         94 to 106      core       97.90    98.54     97.55     97.94     97.84
+=======================================  =============  =========  =======  ========  ========  ========  ========
 
 The noise is a ``.noise`` estimate at the frozen code, because ngspice's
 devices are silent in transient. The supply current counts VDD, the IBIAS
 pin and VCM after calibration. The model rows give the model's f0 and Q
 after its own calibration, and the agreement row compares that f0 with the
-transistors' after theirs. The model calibrates to the transistors' codes
-at tt and ff_hot, and to one code above them at the ss corners, where its
-Q also reads 0.03 to 0.04 high.
+transistors' after theirs. The model's codes lie within half a code of the
+transistors' at every corner, and its Q reads 0.02 to 0.03 high at the ss
+corners.
 
 These figures hold at one corner or under mismatch:
 
 ====================================================  ===========  =========  =================================
 figure                                                limit        source     result
 ====================================================  ===========  =========  =================================
-f0, 20 mismatch samples at tt (kHz)                   94 to 106    extracted  98.98 to 101.32, sigma 0.70%
-f0, 5 samples each at ss_hot and ff_cold (kHz)        94 to 106    extracted  98.81 to 100.71
-trim margin, the same samples (LSB)                   at least 1   extracted  2 to 9
-trim margin, IBIAS at 90%, ss_hot (LSB)               at least 1   extracted  1 (f0 99.67 kHz)
-trim margin, IBIAS at 90%, ss_cold (LSB)              at least 1   extracted  0 (codes 31 and 30, f0 100.49 kHz), not met
-trim margin, IBIAS at 110%, ff_hot and ff_cold (LSB)  at least 1   extracted  2 and 3 (f0 99.28 and 100.42 kHz)
-replica gm over stage 1, sigma (%)                    at most 0.5  schematic  0.567, not met
-stage 2 X+ and X- gm over stage 1, sigma (%)          at most 0.5  schematic  0.487 and 0.478
+f0, 20 mismatch samples at tt (kHz)                   94 to 106    extracted  99.30 to 101.11, sigma 0.53%
+f0, 5 samples each at ss_hot and ff_cold (kHz)        94 to 106    extracted  99.72 to 101.45
+trim margin, the same samples (LSB)                   at least 1   extracted  1 to 8
+trim margin, IBIAS at 90%, ss_hot and ss_cold (LSB)   at least 1   extracted  2 and 2 (f0 99.55 and 100.42 kHz)
+trim margin, IBIAS at 110%, ff_hot and ff_cold (LSB)  at least 1   extracted  1 and 3 (f0 99.71 and 101.07 kHz)
+replica gm over stage 1, sigma (%)                    at most 0.5  schematic  0.409
+stage 2 X+ and X- gm over stage 1, sigma (%)          at most 0.5  schematic  0.639 and 0.511, not met
 SAR bench failures and unknown outputs                0 and 0      logic      0 and 0
 SAR setup and hold slack, slow and fast corners (ns)  at least 0   logic      296.67 and 0.240
 SAR routing and antenna violations                    0            logic      0
@@ -142,18 +150,18 @@ calibrated figures beside it (both extracted, runs outside CI).
 =======  ======================  ===============  ===================
 corner   f0 at reset code (kHz)  Q at reset code  f0 calibrated (kHz)
 =======  ======================  ===============  ===================
-tt       102.36                  0.762            100.03
-ss_cold  89.28                   0.794            100.01
-ff_hot   118.14                  0.732            99.64
-ss_hot   90.04                   0.840            99.69
-ff_cold  117.05                  0.691            100.51
+tt       103.98                  0.775            100.04
+ss_cold  90.72                   0.807            100.34
+ff_hot   119.93                  0.743            100.18
+ss_hot   91.35                   0.854            99.98
+ff_cold  118.97                  0.703            101.26
 =======  ======================  ===============  ===================
 
-Over the 20 mismatch samples at tt, f0 at the reset code is 98.85 to 107.01
-kHz (sigma 2.08%), against 98.98 to 101.32 kHz (sigma 0.70%) calibrated.
-Over the corners the reset code spans 89.3 to 118.1 kHz, so four of the
-five corners and one mismatch sample lie outside 94 to 106 kHz without
-calibration.
+Over the 20 mismatch samples at tt, f0 at the reset code is 100.77 to
+107.75 kHz (sigma 2.00%), against 99.30 to 101.11 kHz (sigma 0.53%)
+calibrated. Over the corners the reset code spans 90.7 to 119.9 kHz, so
+four of the five corners and four of the 20 mismatch samples lie outside 94 to
+106 kHz without calibration.
 
 Figures
 -------
@@ -190,17 +198,17 @@ Records on the model
 ``make model-thd`` and ``make model-ibias`` run the model at every corner
 (results in the record of runs outside CI). THD at the model's LP node
 stays below 0.014% up to 400 mVpp at every corner, rising with the square
-of the amplitude. It is 40 to 80 times below the transistors' at 50 mVpp,
+of the amplitude. It is 27 to 140 times below the transistors' at 50 mVpp,
 because the model has no output buffer and no nonlinearity but the stages'
-tanh limit. Over IBIAS from 90% to 110% the model calibrates to 98.8 to
-101.5 kHz at every corner. Both of its searches end on code 31 at ss_cold
-and ss_hot with IBIAS at 90%, and its Q reaches 0.976 at ss_hot with IBIAS
-at 90%, so the trim range and Q have no margin at that end.
+tanh limit. Over IBIAS from 90% to 110% the model calibrates to 99.5 to
+101.5 kHz at every corner, with at least 1 LSB of trim margin. Its Q reads
+0.02 to 0.03 above the transistors' at the ss corners, and 0.967 at ss_hot
+with IBIAS at 90%, where the transistors give 0.937.
 
 Supply current and area
 -----------------------
 
-The supply current after calibration is 7.18 uA at tt (extracted), which
+The supply current after calibration is 7.20 uA at tt (extracted), which
 includes the IBIAS pin's 0.5 uA and the VCM pin's current. The replica, the
 ladder and the comparator draw no current after DONE.
 
@@ -218,7 +226,7 @@ bq_core                                     1      14,217           core
 top level (C1, C2, C3, Crep, Cref, R1, R2)  1      16,116           estimate
 bq_ladder                                   1      5,043            estimate
 bq_fsf                                      1      2,951            estimate
-bq_dac                                      1      2,108            estimate
+bq_dac                                      1      2,083            estimate
 bq_cmp                                      1      694              estimate
 bq_drv                                      16     10               estimate
 SAR logic                                   1      6,400            logic

@@ -202,14 +202,14 @@ the revision that carries this file unless another run is named.
    * - DR13
      - The ss corners had no trim margin left with IBIAS at 90%.
      - major
-     - The DAC's unit is IBIAS/40 instead of IBIAS/44, which centres the
-       range between ss_hot at 90% and ff_hot at 110%.
-     - Rows trim_ibias_low and trim_ibias_high: 1 LSB at ss_hot with IBIAS
-       at 90% (f0 99.67 kHz), 2 and 3 LSB at ff_hot and ff_cold with IBIAS
-       at 110% (f0 99.28 and 100.42 kHz), core extracted. Still open at
-       ss_cold with IBIAS at 90% (codes 31 and 30, margin 0, f0 100.49 kHz),
-       which the model's IBIAS record found. The row trim_ibias_low_cold
-       holds it and is listed in ``signoff/pending``.
+     - The DAC's unit is IBIAS/39 (first IBIAS/44, then IBIAS/40), which
+       centres the range between the ss corners at 90% and ff_hot at 110%.
+     - Rows trim_ibias_low, trim_ibias_low_cold and trim_ibias_high. With
+       the unit at IBIAS/40, ss_cold with IBIAS at 90% had codes 31 and 30
+       (margin 0), which the model's IBIAS record found. With IBIAS/39 the
+       margins are 2 at ss_cold and ss_hot with IBIAS at 90% and 1 and 3
+       at ff_hot and ff_cold with IBIAS at 110% (see the note on the trim
+       range at ss_cold).
    * - DR14
      - Stage 2's output mirrors lie outside the calibration loop (gain
        sigma about 2.35%).
@@ -217,8 +217,10 @@ the revision that carries this file unless another run is named.
      - Taking X+ and X- straight from stage 2's drains was built and failed
        the noise row (R5 below), so stage 2 keeps one quad with mirrored
        outputs. The copies stay small for their pole.
-     - Rows stage2_match and stage2m_match (20 samples at tt): 0.556% (X+) and 0.509% (X-) against 0.5% on the schematic, 0.487% and 0.478% with the core extracted.
-       They are listed in ``signoff/pending``.
+     - Rows stage2_match and stage2m_match (20 samples at tt): 0.556% (X+)
+       and 0.509% (X-) against 0.5% on the schematic, 0.487% and 0.478% with
+       the core extracted, and 0.639% and 0.511% on the new draw that the
+       DAC's unit at IBIAS/39 gives. They are listed in ``signoff/pending``.
    * - DR15
      - A second analysis in the ngspice process that holds d_cosim can hang.
      - major
@@ -285,7 +287,9 @@ simulated as a whole.
        cascodes are 10/5, because the mirror and the copies sit near triode
        and follow the cascodes' thresholds. The remaining ratio error is
        carried in the random line of the f0 budget.
-     - Row replica_match: 0.541% against 0.5% on the schematic, 0.567% with the core extracted, listed in ``signoff/pending``. The large-mirror attempt gave Q 1.29
+     - Row replica_match: 0.541% against 0.5% on the schematic, 0.567% with
+       the core extracted, and 0.409% on the new draw that the DAC's unit at
+       IBIAS/39 gives, where it passes. The large-mirror attempt gave Q 1.29
        and both codes at 31 at tt (see the note on the mirror pole).
    * - R8
      - The replica's gates change three times in each window (step, chop,
@@ -293,7 +297,7 @@ simulated as a whole.
        in both polarities, about 5% of the ramp.
      - minor
      - Crep and Cref are re-centred to 50 x 46.8 um.
-     - ``cal_ac`` f0 at every corner, core extracted: 99.64 to 100.51 kHz.
+     - ``cal_ac`` f0 at every corner, core extracted: 99.98 to 101.26 kHz.
    * - R9
      - Held at VCM outside the window, the replica's output dumps its charge
        onto Crep in polarity A only.
@@ -331,4 +335,4 @@ inside the plan's rule.
   the step reaches the replica only inside the window.
 * A trial takes four clock cycles and the comparator is strobed on a falling
   edge, so calibration takes 44 cycles instead of 34.
-* The DAC's unit is IBIAS/40.
+* The DAC's unit is IBIAS/39.

@@ -182,19 +182,19 @@ mid-scale. THD in % against the input amplitude:
 ======== ========= ========= ========= ========= =========
 mVpp     tt        ss_cold   ff_hot    ss_hot    ff_cold
 ======== ========= ========= ========= ========= =========
-10       0.0000091 0.0000112 0.0000053 0.0000266 0.0000088
-25       0.0000367 0.0000306 0.0000303 0.0000289 0.0000535
-50       0.000140  0.000122  0.000120  0.0000682 0.000213
-100      0.000555  0.000494  0.000477  0.000269  0.000852
-150      0.00125   0.00112   0.00107   0.000611  0.00192
-200      0.00222   0.00199   0.00191   0.00109   0.00341
-300      0.00500   0.00448   0.00430   0.00246   0.00770
-400      0.00891   0.00799   0.00767   0.00439   0.0137
+10       0.0000086 0.0000097 0.0000052 0.0000259 0.0000085
+25       0.0000350 0.0000315 0.0000293 0.0000284 0.0000517
+50       0.000134  0.000127  0.000116  0.0000691 0.000206
+100      0.000530  0.000513  0.000463  0.000274  0.000824
+150      0.00119   0.00116   0.00104   0.000621  0.00185
+200      0.00212   0.00206   0.00185   0.00111   0.00330
+300      0.00477   0.00465   0.00417   0.00250   0.00744
+400      0.00851   0.00829   0.00743   0.00446   0.0133
 ======== ========= ========= ========= ========= =========
 
 THD rises with the square of the amplitude, as a third-order term does,
 and stays far inside the specification's 2% up to 400 mVpp. The transistors
-give 0.005 to 0.010% at 50 mVpp (``thd`` in the sign-off), 40 to 80 times
+give 0.005 to 0.010% at 50 mVpp (``thd`` in the sign-off), 27 to 140 times
 the model's, so the whole circuit's distortion at that level comes from
 parts that the model leaves out, such as the output buffer, and this record
 bounds only the core's share.
@@ -207,43 +207,39 @@ either search's code from 0 or 31) and f0 at the calibrated code:
 ======= ===== ===== ====== ======== =====
 corner  IBIAS code  margin f0 (kHz) Q
 ======= ===== ===== ====== ======== =====
-tt      90%   20    11     100.46   0.761
-tt      100%  15    14     99.77    0.745
-tt      110%  11    10     99.25    0.732
-ss_cold 90%   31.5  0      100.22   0.937
-ss_cold 95%   29.5  1      101.45   0.945
-ss_cold 100%  26.5  4      101.29   0.937
-ss_cold 110%  21.5  9      101.09   0.924
-ff_hot  90%   10    8      99.69    0.608
-ff_hot  100%  6.5   5      99.91    0.601
-ff_hot  110%  3     2      98.76    0.587
-ss_hot  90%   31.5  0      99.95    0.976
-ss_hot  95%   29    2      100.54   0.977
-ss_hot  100%  26    5      100.36   0.968
-ss_hot  110%  21    10     100.09   0.955
-ff_cold 90%   11    9      99.26    0.580
-ff_cold 100%  7.5   6      99.61    0.575
-ff_cold 110%  4.5   3      99.70    0.569
+tt      90%   18.5  12     100.02   0.754
+tt      100%  14.5  13     100.63   0.750
+tt      110%  11    10     100.84   0.744
+ss_cold 90%   29.5  1      99.73    0.928
+ss_cold 100%  24.5  6      100.54   0.925
+ss_cold 110%  20    11     100.67   0.917
+ff_hot  90%   9.5   8      100.49   0.612
+ff_hot  100%  6     4      100.48   0.604
+ff_hot  110%  3     1      100.37   0.596
+ss_hot  90%   29.5  1      99.52    0.967
+ss_hot  100%  24.5  6      100.22   0.964
+ss_hot  110%  19.5  11     99.77    0.948
+ff_cold 90%   11    9      100.99   0.590
+ff_cold 100%  7     5      100.28   0.578
+ff_cold 110%  4.5   3      101.43   0.579
 ======= ===== ===== ====== ======== =====
 
-f0 stays within 98.8 to 101.5 kHz over all 25 points (the 95% and 105%
-points of every corner lie between their neighbours). Two points miss the
-project's trim margin of 1 LSB: at ss_cold and ss_hot with IBIAS at 90% both
-of the model's searches end on code 31. f0 is still within 0.3% there,
-because the target lies just above code 31, but nothing is left for offsets.
-The transistors hold 1 LSB at ss_hot with IBIAS at 90% (the sign-off row
-trim_ibias_low), so the model sits about one code above them there, which is
-inside the model's agreement (it calibrates one code above the
-transistors at the ss corners with nominal IBIAS). ss_cold with IBIAS at 90%
-was not a sign-off row when this record was first made. The model's
-Q reaches 0.976 at ss_hot with IBIAS at 90%, above the specification's 0.95,
-where the transistors give 0.938 (the sign-off's cal_ac run for the row
-f0_ibias_low, codes 30 and 30). The model's lag is fitted at code 16 only,
-so its Q is least accurate at the ends of the code range. These are
-recorded misses of the model and are not in CI.
+f0 stays within 99.5 to 101.5 kHz over all 25 points, and every point keeps
+at least 1 LSB of trim margin. The least margins are at the ss corners with
+IBIAS at 90% and at ff_hot with IBIAS at 110%, where the transistors give
+2 and 1 (sign-off rows trim_ibias_low, trim_ibias_low_cold and
+trim_ibias_high). The model's Q reaches 0.967 at ss_hot with IBIAS at 90%,
+above the specification's 0.95, where the transistors give 0.937 (the
+sign-off's cal_ac run for the row f0_ibias_low). Its Q reads 0.02 to 0.03
+high at the ss corners at every IBIAS, so this is a miss of the model, not
+of the circuit. These figures are from the model of this revision, with the
+DAC's unit at IBIAS/39 and the replica's loss fitted at codes 8 and 24.
 
+The same record on the first model (unit at IBIAS/40, loss at code 16 only)
+ended both searches on code 31 at ss_cold and ss_hot with IBIAS at 90%.
 The transistors were then run at ss_cold with IBIAS at 90% (``signoff sim
-signoff/biquad.toml cal_ac --corner ss_cold --at ibias=0.9``): codes 31 and
-30, trim margin 0, f0 100.49 kHz, Q 0.902. The model's warning holds there,
-so the sign-off now has the row trim_ibias_low_cold, which is listed in
-``signoff/pending``.
+signoff/biquad.toml cal_ac --corner ss_cold --at ibias=0.9``, unit at
+IBIAS/40): codes 31 and 30, trim margin 0, f0 100.49 kHz. The sign-off now
+has the row trim_ibias_low_cold, and the DAC's unit moved to IBIAS/39 (see
+the note on the trim range at ss_cold).
+

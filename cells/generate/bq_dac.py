@@ -22,7 +22,7 @@ fet = s.device
 
 
 # Reference
-REFERENCE_UNITS = 40
+REFERENCE_UNITS = 39
 s.text(0, -760, f"Reference and FSF copy: {REFERENCE_UNITS} unit cells each", 0.35)
 for index in range(REFERENCE_UNITS):
     x = -1200 - 300 * (index // 8)

@@ -60,3 +60,11 @@ give 0.567% for the replica, 0.487% for stage 2's X+ and 0.478% for X-
 (``signoff run signoff/biquad.toml``). The two stage 2 rows now pass, by a
 margin that lies inside the spread of a 20-sample sigma, and the replica's
 row stays listed in signoff/pending.
+
+The DAC's unit then moved to IBIAS/39 (see the note on the trim range at
+ss_cold), which renumbered the DAC's devices, so the same 20 seeds draw new
+samples. On that draw the replica gives 0.409%, stage 2's X+ 0.639% and X-
+0.511%. The replica's row now passes and the two stage 2 rows are listed in
+signoff/pending. Two draws of 20 samples put all three sigmas between 0.41%
+and 0.64%, so the three ratios sit at the budget's 0.5% rather than inside
+it, and a larger sample would be needed to say which side of it each lies.

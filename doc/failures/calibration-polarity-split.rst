@@ -53,4 +53,6 @@ next. It has not been tried.
 The model bench's replica transient now uses the real ladder and Cref, and
 it sees the same effect at ff_cold: the reference ends 0.05 mV below VCM in
 A and 0.50 mV below T2 in B at the strobe. With those errors the model
-calibrates to 6 and 8 at ff_cold.
+calibrated to 6 and 8 at ff_cold where the transistors gave 6 and 9 (DAC
+unit at IBIAS/40), and to 5 and 8 where they give 6 and 8 with the unit at
+IBIAS/39.

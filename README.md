@@ -64,25 +64,25 @@ uncalibrated spread, the area and the main curves.
 
 | figure | limit | source | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| f0 (kHz) | 94 to 106 | extracted | 100.03 | 100.01 | 99.64 | 99.69 | 100.51 |
-| Q | 0.50 to 0.95 | extracted | 0.744 | 0.897 | 0.617 | 0.938 | 0.591 |
-| THD at LPO, 50 mVpp (%) | at most 2 | extracted | 0.0053 | 0.0052 | 0.0078 | 0.0096 | 0.0056 |
+| f0 (kHz) | 94 to 106 | extracted | 100.04 | 100.34 | 100.18 | 99.98 | 101.26 |
+| Q | 0.50 to 0.95 | extracted | 0.744 | 0.900 | 0.620 | 0.941 | 0.596 |
+| THD at LPO, 50 mVpp (%) | at most 2 | extracted | 0.0053 | 0.0052 | 0.0078 | 0.0097 | 0.0056 |
 | calibration (cycles) | at most 64 | extracted | 44 | 44 | 44 | 44 | 44 |
-| trim margin (LSB) | at least 1 | extracted | 14 | 6 | 5 | 6 | 6 |
-| supply current (uA) | at most 16 | extracted | 7.18 |  |  |  |  |
-| LPO noise, .noise estimate (uVrms) | at most 250 | extracted | 238.3 |  |  |  |  |
+| trim margin (LSB) | at least 1 | extracted | 13 | 7 | 4 | 7 | 6 |
+| supply current (uA) | at most 16 | extracted | 7.20 |  |  |  |  |
+| LPO noise, .noise estimate (uVrms) | at most 250 | extracted | 238.4 |  |  |  |  |
 | rejection, 10 kHz over 1 MHz (dB) | at least 30 | extracted | 37.83 |  |  |  |  |
-| model f0 against transistors (%) | at most 3 | model | 0.26 | 1.28 | 0.27 | 0.67 | 0.90 |
+| model f0 against transistors (%) | at most 3 | model | 0.59 | 0.19 | 0.30 | 0.24 | 0.96 |
 | buffer phase margin (deg) | at least 45 | schematic | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
-| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | extracted | -2.43 | -1.22 | -3.42 | -0.93 | -3.52 |
-| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | extracted | -80.14 | -81.47 | -78.68 | -82.11 | -77.56 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | extracted | -2.43 | -1.16 | -3.35 | -0.89 | -3.43 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | extracted | -80.13 | -81.20 | -78.43 | -81.86 | -77.24 |
 | replica linearity | at least 0.99 | schematic | 0.997 | 0.996 | 0.998 | 0.998 | 0.996 |
 | comparator threshold, A less B (mV) | -0.1 to 0.1 | schematic | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
 | DAC span | at least 2.1 | schematic | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
 | largest DAC step (%) | at most 4 | schematic | 3.79 | 3.78 | 3.82 | 3.78 | 3.82 |
-| output resistance at BP (MOhm) | at least 40 | schematic | 823.7 | 813.2 | 788.5 | 694.5 | 813.2 |
-| output resistance at HP (MOhm) | at least 40 | schematic | 1131 | 1044 | 1107 | 831.8 | 1180 |
-| output resistance at LP (MOhm) | at least 40 | schematic | 1142 | 1053 | 1117 | 837.4 | 1191 |
+| output resistance at BP (MOhm) | at least 40 | schematic | 811.6 | 799.8 | 777.6 | 677.5 | 801.6 |
+| output resistance at HP (MOhm) | at least 40 | schematic | 1117 | 1028 | 1094 | 809.2 | 1167 |
+| output resistance at LP (MOhm) | at least 40 | schematic | 1127 | 1037 | 1104 | 814.4 | 1178 |
 
 The rows from the buffer's phase margin down are the project's own checks,
 which hold the low-pass shape, the replica, the comparator, the DAC and the
@@ -91,24 +91,26 @@ corners or under mismatch:
 
 | figure | limit | source | result |
 |---|---|---|---|
-| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | extracted | 98.98 to 101.32, sigma 0.70% |
-| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | extracted | 98.81 to 100.71 kHz, 2 to 9 LSB |
-| trim margin with IBIAS at 90%, ss_hot and ss_cold (LSB) | at least 1 | extracted | 1 at ss_hot (f0 99.67 kHz); 0 at ss_cold (codes 31 and 30, f0 100.49 kHz), not met |
-| trim margin with IBIAS at 110%, ff_hot and ff_cold (LSB) | at least 1 | extracted | 2 and 3 (f0 99.28 and 100.42 kHz) |
-| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | extracted | -0.0084 to -0.0058 |
-| replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | schematic | 0.567, not met |
-| stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | schematic | 0.487 |
-| stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | schematic | 0.478 |
+| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | extracted | 99.30 to 101.11, sigma 0.53% |
+| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | extracted | 99.72 to 101.45 kHz, 1 to 8 LSB |
+| trim margin with IBIAS at 90%, ss_hot and ss_cold (LSB) | at least 1 | extracted | 2 and 2 (f0 99.55 and 100.42 kHz) |
+| trim margin with IBIAS at 110%, ff_hot and ff_cold (LSB) | at least 1 | extracted | 1 and 3 (f0 99.71 and 101.07 kHz) |
+| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | extracted | -0.0079 to -0.0067 |
+| replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | schematic | 0.409 |
+| stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | schematic | 0.639, not met |
+| stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | schematic | 0.511, not met |
 | SAR bench: failures, and unknown outputs after reset | 0 and 0 | logic | 0 and 0 |
 | SAR setup and hold slack, slow and fast corners, 5% derate (ns) | at least 0 | logic | 296.67 and 0.240 |
 | SAR routing and antenna violations | 0 | logic | 0 |
 
-The replica's gm-match row is not met and stands in `signoff/pending` with
-its attempts (see `doc/failures/bq_core-replica-match.rst`). The trim
-margin at ss_cold with IBIAS at 90% is not met either: the 5-bit DAC's span
-cannot hold both ends of the IBIAS range at both ends of the process with a
-code to spare, which the model's IBIAS record found first. It stands in
-`signoff/pending` with its reason, and no fix has been tried yet. The stretch
+The two stage 2 gm-match rows are not met on this draw and stand in
+`signoff/pending`. The three match rows (replica, stage 2 X+ and X-) sit
+at the 0.5% budget: the DAC's unit moved from IBIAS/40 to IBIAS/39, which
+renumbered its devices and so redrew every sample under the same seeds,
+and the replica's row went from 0.567% to 0.409% while stage 2's went from
+0.487% and 0.478% to 0.639% and 0.511% (see
+`doc/failures/bq_core-replica-match.rst` and
+`doc/failures/bq_dac-trim-range-ss-cold.rst`). The stretch
 rows are met on this run (f0 within 3% at every corner, supply current
 under 8 uA at tt). The comparator's offset, forced to 3 sigma, still pushes
 one search onto a rail at the ends of the trim range, which is listed in
@@ -139,7 +141,7 @@ the sampled reference's error in each polarity. The model bench
 | tanh limit of each stage | bq_core, a 100 mV swing of each stage's input, code 16 |
 | output conductance and node capacitance at HP, BP, LP and the ramp | bq_core with bq_cmp on the ramp, AC at 100 kHz |
 | C1, C2, C3, Crep, R1, R2 | the kit's devices at the top level's sizes |
-| share of the ramp lost in a trial, and the reference's error at the strobe, in each polarity | the replica with bq_ladder, Crep, Cref and bq_cmp (fired as in the IP), two chopped trials at code 16 |
+| share of the ramp lost in a trial (a line in the DAC current), and the reference's error at the strobe, in each polarity | the replica with bq_ladder, Crep, Cref and bq_cmp (fired as in the IP), two chopped trials at codes 8 and 24 |
 
 The bench then calibrates the model with the SAR's RTL in d_cosim, runs AC
 at the model's code in a second ngspice process, runs the whole circuit on
@@ -179,7 +181,7 @@ signoff/core.toml` by `bash .ci/run` in a clean clone of this revision.
 The core's f0 sits about 2% under the whole circuit's. At the code that
 the whole circuit calibrates to at tt (14 with the half cell), replica_chop
 gives a ramp gain of 1.290 rather than the 1.257 that core_trim trims to, so
-the two trims end at different points. Neither bench has the comparator on
+the two trims end at different points (DAC unit at IBIAS/40). Neither bench has the comparator on
 the ramp. The model bench measures 96 fF on the ramp with bq_core and the
 comparator together at tt (2% of Crep), which is a likely share of the
 difference, but the core's own part of it has not been measured apart.
@@ -250,7 +252,7 @@ To run the tests and the sign-off on a machine that is set up:
 
     make check
 
-The two sign-offs take about 17 minutes on 8 cores, and `bash .ci/run` about 18.
+The two sign-offs take about 23 minutes on 8 cores, and `bash .ci/run` about 25.
 
 ## Make targets
 
