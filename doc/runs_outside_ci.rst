@@ -243,3 +243,15 @@ IBIAS/40): codes 31 and 30, trim margin 0, f0 100.49 kHz. The sign-off now
 has the row trim_ibias_low_cold, and the DAC's unit moved to IBIAS/39 (see
 the note on the trim range at ss_cold).
 
+
+Reset in mid-calibration
+------------------------
+
+A copy of the ``biquad_cal.sp`` deck with RST_N pulled low for 2 us at
+20.3 us (the fourth trial of polarity A) and the transient run to 80 us was
+run at tt with the sign-off's header and netlists (core extracted, DAC unit
+at IBIAS/39). The calibration restarted on the release and ended with codes
+13 and 14, code 14 with the half cell off and DONE high, the same as the
+uninterrupted calibration in the sign-off. The copy of the deck is not kept
+in the project, and this run is not in CI. ``sar_tb`` checks the same
+sequence, among five resets in mid-calibration, in the RTL.

@@ -252,7 +252,7 @@ To run the tests and the sign-off on a machine that is set up:
 
     make check
 
-The two sign-offs take about 23 minutes on 8 cores, and `bash .ci/run` about 25.
+The two sign-offs take about 22 minutes on 8 cores, and `bash .ci/run` about 23.
 
 ## Make targets
 
