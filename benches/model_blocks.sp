@@ -94,38 +94,23 @@ let k = 0
 repeat 36
   let code_now = codes[k]
   let half_now = halves[k]
-  let bits = vector(5)
+  let levels = vector(6)
   let rest = code_now
   let index = 0
   repeat 5
-    let bits[index] = rest - 2*floor(rest/2)
+    let levels[index] = supply*(rest - 2*floor(rest/2))
     let rest = floor(rest/2)
     let index = index + 1
   end
-  let level = supply*bits[0]
-  let level_b = supply - level
-  alter vd0 dc = $&level
-  alter vd0b dc = $&level_b
-  let level = supply*bits[1]
-  let level_b = supply - level
-  alter vd1 dc = $&level
-  alter vd1b dc = $&level_b
-  let level = supply*bits[2]
-  let level_b = supply - level
-  alter vd2 dc = $&level
-  alter vd2b dc = $&level_b
-  let level = supply*bits[3]
-  let level_b = supply - level
-  alter vd3 dc = $&level
-  alter vd3b dc = $&level_b
-  let level = supply*bits[4]
-  let level_b = supply - level
-  alter vd4 dc = $&level
-  alter vd4b dc = $&level_b
-  let level = supply*half_now
-  let level_b = supply - level
-  alter vh dc = $&level
-  alter vhb dc = $&level_b
+  let levels[5] = supply*half_now
+  let index = 0
+  foreach pin vd0 vd1 vd2 vd3 vd4 vh
+    let level = levels[index]
+    let level_b = supply - level
+    alter $pin dc = $&level
+    alter {$pin}b dc = $&level_b
+    let index = index + 1
+  end
   if k < 35
     op
     let state[0] = i(vidac)

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bunting import measure
+from bunting.benches.cal_ac import ac_columns
 from bunting.benches.cal_wave import WAVE
 from bunting.measure import MeasurementError
 from bunting.ngspice import SimulationError, read_table
@@ -164,12 +165,11 @@ def nv_density(density):
 
 def lpo_gain_db(ac):
     """LPO gain in dB from a biquad_ac.sp ac.txt table (freq, re bp, freq, im bp, freq, re lpo, freq, im lpo)."""
-    if ac.ndim != 2 or ac.shape[1] != 8:
-        raise MeasurementError(f"ac table has shape {ac.shape}, expected 8 columns")
-    magnitude = np.abs(ac[:, 5] + 1j * ac[:, 7])
+    freq, _, lpo = ac_columns(ac)
+    magnitude = np.abs(lpo)
     if np.any(magnitude <= 0):
         raise MeasurementError("zero LPO gain in the table")
-    return ac[:, 0], 20 * np.log10(magnitude)
+    return freq, 20 * np.log10(magnitude)
 
 
 # Tables

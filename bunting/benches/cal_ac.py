@@ -4,6 +4,7 @@ import numpy as np
 
 from bunting import measure
 from bunting.benches import harness
+from bunting.measure import MeasurementError
 from bunting.ngspice import figure, read_table, signoff_env
 
 IDLE = (60e-6, 70e-6)
@@ -17,15 +18,19 @@ def calibrate(folder):
     return values, tran, offset
 
 
+def ac_columns(ac):
+    """Split an AC table (freq, re bp, freq, im bp, freq, re out, freq, im out) into freq, BP and the output."""
+    if ac.ndim != 2 or ac.shape[1] != 8:
+        raise MeasurementError(f"ac table has shape {ac.shape}, expected 8 columns")
+    return ac[:, 0], ac[:, 1] + 1j * ac[:, 3], ac[:, 5] + 1j * ac[:, 7]
+
+
 def pole_pair(path):
     """Fit the pole pair at BP from an AC table of BP and LPO (or LP).
 
     Returns the frequencies, f0, Q and the output's response.
     """
-    ac = read_table(path, 4)
-    freq = ac[:, 0]
-    bp = ac[:, 1] + 1j * ac[:, 3]
-    output = ac[:, 5] + 1j * ac[:, 7]
+    freq, bp, output = ac_columns(read_table(path, 4))
     f0, q = measure.fit_pole_pair(freq, bp, 10e3, 1e6)
     return freq, f0, q, output
 

@@ -48,6 +48,14 @@ def simulate(deck, folder, name):
     return run_deck(DECKS / deck, folder, name)
 
 
+def variant(deck, line, replacement):
+    """Return the text of a deck in benches/ with one line replaced, failing unless it holds that line once."""
+    text = (DECKS / deck).read_text()
+    if text.count(line + "\n") != 1:
+        raise SimulationError(f"{deck} does not hold the line {line!r} once")
+    return text.replace(line + "\n", replacement + "\n")
+
+
 def frozen(deck, folder, name, code, half):
     """Run a frozen-code deck at a code and return the HP offset at its operating point and its IBIAS scale."""
     write_code(folder, code, half)

@@ -7,7 +7,7 @@ import numpy as np
 
 from bunting import measure, model_fit
 from bunting.benches import cal_ac, harness
-from bunting.ngspice import SimulationError, corner_vdd, figure, read_table, run_deck, signoff_env
+from bunting.ngspice import SimulationError, corner_vdd, figure, read_table, run, signoff_env
 
 MODEL = "bunting_model"
 FREQ = 100e3
@@ -52,23 +52,19 @@ def block_parameters(folder):
 
     # replica's ramp and the sampled reference at two codes with the half
     # cell off, as in a trial, and the ramp loss as a line in the DAC current
-    deck = (harness.DECKS / "model_replica.sp").read_text()
-    if deck.count(".param code=16 half=0") != 1:
-        raise SimulationError("model_replica.sp has no code parameter to set")
     losses = {"a": [], "b": []}
     errors = {"a": [], "b": []}
     currents = []
+    ramp_capacitance = params["crep"] + params["cp_ramp"]
     for code in REPLICA_CODES:
-        (Path(folder) / "model_replica_run.sp").write_text(
-            deck.replace(".param code=16 half=0", f".param code={code} half=0"))
-        values = harness.results(run_deck(Path(folder) / "model_replica_run.sp", folder, f"replica_{code}"))
+        deck = harness.variant("model_replica.sp", ".param code=16 half=0", f".param code={code} half=0")
+        values = harness.results(run(deck, folder, f"replica_{code}"))
         step, gain_a, gain_b, error_a, error_b = harness.need(
             values, "replica_step", "replica_gain_a", "replica_gain_b", "ref_err_a", "ref_err_b")
         current = params["i_base"] + sum(params[f"i_bit{bit}"] for bit in range(5) if code >> bit & 1)
         gm = params["gm1_0"] + params["gm1_1"] * current + params["gm1_2"] * current ** 2
         limit = params["sat1"] * current
         output = limit * np.tanh(gm * step / limit)
-        ramp_capacitance = params["crep"] + params["cp_ramp"]
         currents.append(current)
         for side, gain, error in (("a", gain_a, error_a), ("b", gain_b, error_b)):
             losses[side].append(model_fit.ramp_loss(gain, step, WINDOW, ramp_capacitance, output))

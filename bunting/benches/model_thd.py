@@ -2,7 +2,7 @@
 
 from bunting import measure
 from bunting.benches import harness, model
-from bunting.ngspice import SimulationError, figure, read_table, run_deck, signoff_env
+from bunting.ngspice import figure, read_table, run, signoff_env
 
 WINDOW = (100e-6, 300e-6)
 AMPLITUDES_MVPP = (10, 25, 50, 100, 150, 200, 300, 400)
@@ -18,13 +18,9 @@ def main():
 
     # one process a tone, each with its own amplitude
     harness.write_code(folder, code, half)
-    deck = (harness.DECKS / "model_thd.sp").read_text()
-    if deck.count(".param amp=25m") != 1:
-        raise SimulationError("model_thd.sp has no amplitude parameter to set")
     for amplitude in AMPLITUDES_MVPP:
-        text = deck.replace(".param amp=25m", f".param amp={amplitude / 2:g}m")
-        (folder / "model_thd_run.sp").write_text(text)
-        run_deck(folder / "model_thd_run.sp", folder, f"model_thd_{amplitude}")
+        deck = harness.variant("model_thd.sp", ".param amp=25m", f".param amp={amplitude / 2:g}m")
+        run(deck, folder, f"model_thd_{amplitude}")
         tone = read_table(folder / "model_tone.txt", 2)
         time = tone[:, 0]
         figure(f"thd_{amplitude}mvpp_pct", measure.thd(time, tone[:, 1], 10e3, *WINDOW))
