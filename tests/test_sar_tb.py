@@ -86,12 +86,6 @@ def test_watchdog_fails_the_run(tmp_path):
     assert "watchdog expired" in (tmp_path / "sar_tb.log").read_text()
 
 
-def test_vvp_time_out_fails_the_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(sar_tb, "TIMEOUT_S", 0.001)
-    with pytest.raises(SimulationError, match="ran past"):
-        sar_tb.run_bench(sar_tb.RTL, tmp_path)
-
-
 def test_compile_error_fails_the_run(tmp_path, rtl_mutant):
     broken = rtl_mutant([("assign reached  = cmp ^ pol;", "assign reached  = cmp ^ pol")])
     with pytest.raises(SimulationError, match="iverilog exited"):

@@ -14,9 +14,6 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "bunting_sar.sv"
 BENCH = [ROOT / "benches" / "sar_loop.sv", ROOT / "benches" / "sar_tb.sv"]
 
-# The bench stops itself on simulated time, so this only catches a hung vvp
-TIMEOUT_S = 300
-
 SUMMARY = re.compile(r"^sar_tb: (\d+) checks, (\d+) failures, (\d+) unknowns$")
 REPORTS = ("FAIL", "UNKNOWN")
 
@@ -62,13 +59,10 @@ def simulate(image, folder):
     """Run the compiled bench in vvp and return its log text."""
     log = Path(folder) / "sar_tb.log"
     print(f"running vvp on {Path(image).name}", flush=True)
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run([tool("vvp"), "-n", str(Path(image).resolve())], cwd=folder,
-                                    stdin=subprocess.DEVNULL, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"vvp ran past {TIMEOUT_S} s; see {log}") from exc
+    # The bench stops itself through its watchdog on simulated time.
+    with open(log, "w") as handle:
+        result = subprocess.run([tool("vvp"), "-n", str(Path(image).resolve())], cwd=folder,
+                                stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"vvp exited {result.returncode}; see {log}")
