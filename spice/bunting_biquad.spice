@@ -56,6 +56,6 @@ xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 
 * Q setting resistor and DC path of the LP node
-xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=193
-xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1520
+xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=179.5
+xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1413
 .ends

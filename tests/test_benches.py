@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from bunting import ngspice
-from bunting.benches import forced_code, harness, noise
+from bunting.benches import cal_ac, forced_code, harness, noise
+from bunting.measure import MeasurementError
 from bunting.ngspice import SimulationError, figure
 
 CASES = Path(__file__).parent / "cases"
@@ -273,3 +274,47 @@ def test_figure_refuses_unmeasured(capsys):
     assert capsys.readouterr().out == "f0_khz = 99.5\n"
     with pytest.raises(SimulationError):
         figure("q", float("nan"))
+
+
+# Q and noise margins
+@pytest.mark.parametrize("q, margin", [
+    (0.55, 10.0),
+    (0.50 * 1.05, 5.0),
+    (0.95 / 1.05, 5.0),
+    (0.8636, 100 * (0.95 / 0.8636 - 1)),
+    (0.60, 20.0),
+])
+def test_q_margin_known(q, margin):
+    print(f"checking Q's margin at {q:.4f}")
+    assert cal_ac.q_margin_pct(q) == pytest.approx(margin, abs=1e-6)
+
+
+def test_q_margin_takes_the_nearer_limit():
+    print("checking that the nearer limit sets Q's margin from either side")
+    low_side = cal_ac.q_margin_pct(0.52)
+    high_side = cal_ac.q_margin_pct(0.92)
+    assert low_side == pytest.approx(4.0)
+    assert high_side == pytest.approx(100 * (0.95 / 0.92 - 1))
+    assert cal_ac.q_margin_pct(0.60, limits=(0.40, 0.80)) == pytest.approx(100 * (0.80 / 0.60 - 1))
+    assert cal_ac.q_margin_pct(0.40) < 0 and cal_ac.q_margin_pct(1.0) < 0
+
+
+@pytest.mark.parametrize("q", [float("nan"), float("inf"), 0.0, -0.7])
+def test_q_margin_refuses_garbled(q):
+    print(f"checking that Q of {q} fails")
+    with pytest.raises(MeasurementError):
+        cal_ac.q_margin_pct(q)
+
+
+@pytest.mark.parametrize("noise_uvrms, margin", [(200, 25.0), (250, 0.0), (238.4, 100 * (250 / 238.4 - 1)),
+                                                 (312.5, -20.0)])
+def test_noise_margin_known(noise_uvrms, margin):
+    print(f"checking the noise margin at {noise_uvrms} uVrms")
+    assert noise.margin_pct(noise_uvrms) == pytest.approx(margin, abs=1e-9)
+
+
+@pytest.mark.parametrize("noise_uvrms", [float("nan"), 0.0, -238.4])
+def test_noise_margin_refuses_garbled(noise_uvrms):
+    print(f"checking that noise of {noise_uvrms} fails")
+    with pytest.raises(MeasurementError):
+        noise.margin_pct(noise_uvrms)

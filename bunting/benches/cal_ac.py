@@ -9,6 +9,17 @@ from bunting.ngspice import figure, read_table, signoff_env
 
 IDLE = (60e-6, 70e-6)
 
+# The specification's Q window
+Q_LIMITS = (0.50, 0.95)
+
+
+def q_margin_pct(q, limits=Q_LIMITS):
+    """Distance of Q from the nearer limit, in percent: the smaller of q/low - 1 and high/q - 1."""
+    low, high = limits
+    if not np.isfinite(q) or q <= 0:
+        raise MeasurementError(f"Q of {q} has no margin")
+    return 100 * min(q / low - 1, high / q - 1)
+
 
 def calibrate(folder):
     """Run biquad_cal.sp and return its results and the HP offset at the end of the transient."""
@@ -47,6 +58,7 @@ def frozen_ac(folder, code, half):
 
     figure("f0_khz", f0 / 1e3)
     figure("q", q)
+    figure("q_margin_pct", q_margin_pct(q))
     figure("lpo_100hz_db", 20 * np.log10(abs(measure.gain_at(freq, lpo, 100))))
     figure("lpo_40k_db", 20 * np.log10(abs(measure.gain_at(freq, lpo, 40e3))))
     figure("lpo_1meg_db", 20 * np.log10(abs(measure.gain_at(freq, lpo, 1e6))))

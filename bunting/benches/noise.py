@@ -2,11 +2,24 @@
 
 import re
 
+import numpy as np
+
 from bunting import measure
 from bunting.benches import cal_ac, harness
+from bunting.measure import MeasurementError
 from bunting.ngspice import SimulationError, figure, read_table, signoff_env
 
 _LINE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
+
+# The specification's noise limit at tt, 100 Hz to 1 MHz
+LIMIT_UVRMS = 250
+
+
+def margin_pct(noise_uvrms, limit=LIMIT_UVRMS):
+    """Room below the limit, in percent of the noise: limit/noise - 1."""
+    if not np.isfinite(noise_uvrms) or noise_uvrms <= 0:
+        raise MeasurementError(f"noise of {noise_uvrms} uVrms has no margin")
+    return 100 * (limit / noise_uvrms - 1)
 
 
 def contributors(path, count=12):
@@ -41,6 +54,7 @@ def main():
         print(f"  {name}  {value * 1e6:.1f}")
     print("vn_uvrms is a .noise estimate at the frozen code: devices are silent in transient")
     figure("vn_uvrms", noise * 1e6)
+    figure("vn_margin_pct", margin_pct(noise * 1e6))
     figure("draw_diff_mv", 1e3 * (offset_tran - offset_op))
 
 
