@@ -11,8 +11,9 @@ FREQ = np.logspace(2, np.log10(2e6), 200)
 
 
 def search(**changes):
-    values = {"gain_low": 0.78, "gain_high": 1.72, "bracketed": 1, "trials": 14,
-              "ib_ua": 0.4886, "ramp_gain": 1.2568}
+    values = {"miss_low": -0.0124, "miss_high": 0.0183, "bracketed": 1, "trials": 14,
+              "ib_ua": 0.4886, "miss": 0.4e-6, "miss_a": 0.61e-3, "miss_b": -0.60e-3,
+              "step": 0.0224, "ramp_gain": 1.2512}
     values.update(changes)
     return values
 
@@ -30,19 +31,29 @@ def ac_table(response, freq=FREQ):
 # Search result
 def test_trimmed_current_is_returned():
     print("checking a finished search")
-    current, gain = core_trim.trimmed(search())
+    current, (miss, miss_a, miss_b) = core_trim.trimmed(search())
     assert current == pytest.approx(0.4886)
-    assert gain == pytest.approx(1.2568)
+    assert miss == pytest.approx(0.4e-6)
+    assert (miss_a, miss_b) == (pytest.approx(0.61e-3), pytest.approx(-0.60e-3))
+
+
+def test_misses_keep_their_polarity():
+    print("checking that the two polarities' misses are not swapped")
+    _, (_, miss_a, miss_b) = core_trim.trimmed(search(miss_a=-0.60e-3, miss_b=0.61e-3))
+    assert miss_a < 0 < miss_b
 
 
 @pytest.mark.parametrize("changes, match", [
-    ({"gain_low": 1.3}, "does not bracket"),
-    ({"gain_high": 1.2}, "does not bracket"),
-    ({"gain_low": -1.72, "gain_high": -0.78}, "does not bracket"),
+    ({"miss_low": 0.002}, "does not bracket"),
+    ({"miss_high": -0.002}, "does not bracket"),
+    ({"miss_low": 0.0183, "miss_high": -0.0124}, "does not bracket"),
     ({"trials": 2}, "stopped after"),
     ({"bracketed": 0}, "stopped after"),
-    ({"ramp_gain": 1.257 / 2}, "ended at ramp gain"),
-    ({"ramp_gain": -1.2568}, "ended at ramp gain"),
+    ({"miss": 0.2e-3}, "off REF"),
+    ({"miss": -0.2e-3}, "off REF"),
+    ({"step": 0.0112}, "outside the ladder"),
+    ({"step": 0.0448}, "outside the ladder"),
+    ({"step": -0.0224}, "outside the ladder"),
     ({"ib_ua": 0.0}, "not positive"),
 ])
 def test_bad_search_fails(changes, match):
@@ -51,13 +62,28 @@ def test_bad_search_fails(changes, match):
         core_trim.trimmed(search(**changes))
 
 
-@pytest.mark.parametrize("name", ["gain_low", "gain_high", "bracketed", "trials", "ib_ua", "ramp_gain"])
+@pytest.mark.parametrize("name", ["miss_low", "miss_high", "bracketed", "trials", "ib_ua", "miss",
+                                  "miss_a", "miss_b", "step"])
 def test_missing_result_fails(name):
     print(f"checking that a run without {name} fails")
     values = search()
     del values[name]
     with pytest.raises(SimulationError, match=name):
         core_trim.trimmed(values)
+
+
+# Deck
+def test_deck_carries_the_reference_and_comparator():
+    print("checking that the ramp meets the comparator and the sampled reference")
+    deck = (core_trim.harness.DECKS / core_trim.DECK).read_text()
+    lines = [line.split() for line in deck.splitlines() if line[:1].lower() == "x"]
+    by_cell = {line[-1]: line for line in lines if "=" not in line[-1]}
+    assert by_cell["bq_cmp"][3:5] == ["ramp", "ref"]
+    assert by_cell["bq_ladder"][6] == "ref"
+    assert by_cell["bq_core"][8] == "ramp"
+    for name in ("bq_drv", "bq_ladder", "bq_cmp"):
+        assert f".include build/netlist/{name}.spice" in deck
+    assert "xcref ref 0 sky130_fd_pr__cap_mim_m3_1" in deck
 
 
 # Pole pair

@@ -8,10 +8,10 @@ from bunting.ngspice import SimulationError, corner_temp, figure, read_table, si
 
 DECK = "core_trim.sp"
 
-# replica search in the deck, both ends and 12 halvings
-TARGET = 1.257
+# search in the deck, both ends and 12 halvings
 TRIALS = 14
-GAIN_TOLERANCE = 0.005
+MISS_TOLERANCE = 0.1e-3
+STEP_RANGE = (0.015, 0.030)
 
 FIT_BAND = (10e3, 1e6)
 
@@ -22,23 +22,29 @@ def ptat(temp):
 
 
 def trimmed(values):
-    """Return the trimmed current in uA and the ramp gain that it reached.
+    """Return the trimmed current in uA and the ramp's misses at the strobe in V (mean, A, B).
 
-    Fails when the ends of the range do not bracket the target, when the search
-    stopped early, or when the gain reached is not the target.
+    Fails when the ends of the range do not bracket the crossing, when the
+    search stopped early, when the step is not the ladder's, or when the ramp
+    still misses REF at the end.
     """
-    low, high = harness.need(values, "gain_low", "gain_high")
-    if not low < TARGET < high:
+    low, high = harness.need(values, "miss_low", "miss_high")
+    if not low < 0 < high:
         raise SimulationError(
-            f"ramp gain {low:.4g} to {high:.4g} over the current range does not bracket {TARGET}")
-    bracketed, trials, current, gain = harness.need(values, "bracketed", "trials", "ib_ua", "ramp_gain")
+            f"ramp miss {1e3 * low:.4g} to {1e3 * high:.4g} mV over the current range does not bracket 0")
+    bracketed, trials, current = harness.need(values, "bracketed", "trials", "ib_ua")
     if bracketed != 1 or trials != TRIALS:
         raise SimulationError(f"the search stopped after {trials:g} of {TRIALS} trials")
     if current <= 0:
         raise SimulationError(f"trimmed current {current:g} uA is not positive")
-    if abs(gain / TARGET - 1) > GAIN_TOLERANCE:
-        raise SimulationError(f"the search ended at ramp gain {gain:.4g}, not {TARGET}")
-    return current, gain
+    (step,) = harness.need(values, "step")
+    if not STEP_RANGE[0] <= step <= STEP_RANGE[1]:
+        raise SimulationError(f"step {1e3 * step:.4g} mV is outside the ladder's "
+                              f"{1e3 * STEP_RANGE[0]:g} to {1e3 * STEP_RANGE[1]:g} mV")
+    miss, miss_a, miss_b = harness.need(values, "miss", "miss_a", "miss_b")
+    if abs(miss) > MISS_TOLERANCE:
+        raise SimulationError(f"the search ended {1e3 * miss:.4g} mV off REF")
+    return current, (miss, miss_a, miss_b)
 
 
 def pole_pair(table):
@@ -59,16 +65,20 @@ def main():
 
     # trim and take the AC in one process, so one mismatch draw
     values = harness.results(harness.simulate(DECK, folder, "core_trim"))
-    setting, gain = trimmed(values)
+    setting, (miss, miss_a, miss_b) = trimmed(values)
     current = setting * ptat(corner_temp())
-    print(f"trimmed at {setting:.4g} uA at 27 C, {current:.4g} uA here, ramp gain {gain:.5g}", flush=True)
+    print(f"trimmed at {setting:.4g} uA at 27 C, {current:.4g} uA here", flush=True)
+    print(f"ramp against REF at the strobe: {1e3 * miss_a:+.4f} mV in polarity A, "
+          f"{1e3 * miss_b:+.4f} mV in B", flush=True)
 
     # fit the pole pair at BP
     f0, q = pole_pair(read_table(folder / "ac.txt", 2))
     figure("f0_khz", f0 / 1e3)
     figure("q", q)
     figure("ib_ua", current)
-    figure("ramp_gain", gain)
+    figure("ramp_gain", harness.need(values, "ramp_gain")[0])
+    figure("miss_a_mv", 1e3 * miss_a)
+    figure("miss_b_mv", 1e3 * miss_b)
 
 
 if __name__ == "__main__":
