@@ -61,6 +61,15 @@ recorded with the runs outside CI. R1's term is 67.0 uV at tt against 68
 before, since its noise current rises as it is shortened but R2 falls with
 it. The stage 1 pair still gives the four largest terms (84.4 uV each).
 
+After the change THD at LPO is 0.0052% at tt (``thd``, 0.0053% before)
+and the rejection of the start-up run 36.9 dB at tt (``startup``, 37.8 dB
+before, against 30 dB).
+
+Over the 5-sample mismatch sets (``signoff sim signoff/biquad.toml cal_ac
+--corner ss_hot,ff_cold --samples 5 -j 2``, seeds 1 to 5) Q is 0.863 to
+0.874 at ss_hot and 0.545 to 0.553 at ff_cold, so its margin is 8.7 to
+10.6%, with f0 at 99.62 to 101.19 kHz.
+
 The sign-off now holds Q 5% inside the window at every corner
 (``q_centred``) and within 0.50 to 0.95 over the 5-sample mismatch sets at
 ss_hot and ff_cold (``q_mismatch_ends``, the samples of ``f0_mismatch_ends``).
