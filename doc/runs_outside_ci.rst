@@ -3,15 +3,20 @@ Runs outside CI
 
 These runs are too long or too special for CI. Each is a make target in
 ``offline/offline.mk`` that runs ``signoff sim`` on a configuration in
-``offline/`` and writes into ``build/offline/``. Every figure below is from
-the schematic and names its target. Failures are recorded as they came.
-The runs were made before bq_core was drawn, on its schematic with wire-load
-estimates of 2 to 30 fF, and with the SAR of this revision (the replica held
-in its second chop state between windows). The core's schematic has since
-lost those estimates, because the sign-off simulates the drawn core
-extracted. The configurations in ``offline/`` include the sign-off's, so
-they now simulate the drawn core extracted too. The runs above the model's
-records have not been repeated since.
+``offline/`` and writes into ``build/offline/``. The configurations include
+the sign-off's, so they simulate bq_core extracted from its layout and the
+other blocks from their schematics. Each section names its target and the
+source of its figures, and failures are recorded as they came.
+
+The mismatch, forced-offset, crossing and forced-code records were made
+before bq_core was drawn, on its schematic with wire-load estimates of 2 to
+30 fF, and with the SAR of this revision (the replica held in its second
+chop state between windows). They have not been repeated since. The noise
+at every corner, the reset in mid-search and the drift after calibration
+were run on the drawn core, extracted, with R1 at 179.5 um and R2 at
+1413 um, but before the calibration changes that remove the replica's ramp
+shortfall and the polarity split (Crep still 6.4% under C1). Their figures
+will move with those changes.
 
 Mismatch at tt
 --------------
@@ -138,6 +143,30 @@ ss, 0 C, 1.98 V  90%   26, 29 99.47    0.859 2
 ss, 0 C, 1.98 V  110%  17, 19 99.50    0.859 12
 ================ ===== ====== ======== ===== ======
 
+Noise at every corner
+---------------------
+
+The specification sets the LPO noise at tt only. The noise bench was run at
+all five corners with R1 at 179.5 um and R2 at 1413 um (``signoff sim
+signoff/biquad.toml noise --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
+--samples 0``), core extracted. Each figure is a .noise estimate at the
+calibrated code, from 100 Hz to 1 MHz, and the margin is 250 uVrms over
+the noise, less one.
+
+======= ============= ============== ==============
+corner  noise (uVrms) margin (%)     before (uVrms)
+======= ============= ============== ==============
+tt      237.8         5.1            238.4
+ss_cold 217.2         15.1
+ff_hot  277.5         -9.9           278.2
+ss_hot  255.3         -2.1           256.2
+ff_cold 234.1         6.8
+======= ============= ============== ==============
+
+The last column is from the revision with R1 at 193 um and R2 at 1520 um,
+where it was recorded. ff_hot and ss_hot lie above 250 uVrms, where the
+specification sets no limit.
+
 Forced codes
 ------------
 
@@ -247,11 +276,56 @@ the note on the trim range at ss_cold).
 Reset in mid-calibration
 ------------------------
 
-A copy of the ``biquad_cal.sp`` deck with RST_N pulled low for 2 us at
-20.3 us (the fourth trial of polarity A) and the transient run to 80 us was
-run at tt with the sign-off's header and netlists (core extracted, DAC unit
-at IBIAS/39). The calibration restarted on the release and ended with codes
-13 and 14, code 14 with the half cell off and DONE high, the same as the
-uninterrupted calibration in the sign-off. The copy of the deck is not kept
-in the project, and this run is not in CI. ``sar_tb`` checks the same
-sequence, among five resets in mid-calibration, in the RTL.
+``make cal-reset`` runs ``benches/biquad_cal_reset.sp``, a copy of the
+calibration deck in which RST_N falls again for 3 us. The bench
+(``offline/cal_reset.py``) runs it three times, each in its own ngspice
+process and to 100 us: once with no second reset, once with it at 14.3 us
+(the window of polarity A's third trial) and once at 34.3 us (that of B's
+third trial). It checks that RST_N fell in the intended polarity's search
+with DONE still low, then compares both searches' codes, the final code and
+the half bit with the run without the reset, and counts the cycles from the
+last release to DONE. ``RESET_CORNER`` selects the corner (tt by default).
+
+The table is from ``signoff sim offline/reset.toml cal_reset --corner tt
+--samples 0 -j 1`` (the target's command), core extracted.
+
+=================== ====== ====== ================= ======
+run                 code A code B final code, half  cycles
+=================== ====== ====== ================= ======
+no reset            13     14     14, 0             44
+reset in A's search 13     14     14, 0             44
+reset in B's search 13     14     14, 0             44
+=================== ====== ====== ================= ======
+
+Both interrupted calibrations restart on the release, take the same 44
+cycles as an uninterrupted one and end with its codes. ``sar_tb`` checks the
+same sequence, among five resets in mid-calibration, in the RTL.
+
+Drift after calibration
+-----------------------
+
+``make drift`` calibrates at each corner in ``DRIFT_CORNERS`` (all five by
+default), holds the code and runs ``benches/biquad_ac.sp`` in a process of
+its own at the four ends of temperature and supply (0 and 85 C, 1.62 and
+1.98 V), with the corner's process, resistor and capacitor models and IBIAS
+following its PTAT law (``offline/cal_drift.py``). It prints f0 and Q at
+each end and f0's change from its value at the held code at the corner
+itself. The configuration's limits (94 to 106 kHz, 0.50 to 0.95, and 6% of
+change) apply the specification's windows to a held code, which the
+specification itself does not ask for.
+
+The table is from ``signoff sim offline/drift.toml cal_drift --corner ss_hot
+--samples 0 -j 1``, core extracted, calibrated to codes 24 and 23.
+
+===================== ======== ========== =====
+held code run at      f0 (kHz) change (%) Q
+===================== ======== ========== =====
+85 C, 1.62 V (ss_hot) 99.88    0          0.870
+0 C, 1.62 V           100.24   +0.36      0.832
+0 C, 1.98 V           101.60   +1.73      0.839
+85 C, 1.98 V          101.00   +1.12      0.874
+===================== ======== ========== =====
+
+At ss the supply moves f0 more than the temperature does (+1.1 to +1.4%
+from 1.62 to 1.98 V). Q stays within 0.832 to 0.874. The other four
+corners have not been run.

@@ -13,7 +13,7 @@ VOS_CMP_MV ?= 2.08
 VOS_REP := -$(VOS_REP_MV)e-3,$(VOS_REP_MV)e-3
 VOS_CMP := -$(VOS_CMP_MV)e-3,$(VOS_CMP_MV)e-3
 
-.PHONY: cmp-noise crossings crossings-blocks crossings-core mismatch60 offset-sigmas forced-offset
+.PHONY: cmp-noise crossings crossings-blocks crossings-core mismatch60 offset-sigmas forced-offset cal-reset drift
 
 # Run one signoff sim into $(OFFLINE)/NAME with its output beside the folder,
 # print the time it took, and fail as signoff sim did
@@ -54,6 +54,20 @@ crossings-core: netlist
 mismatch60: all
 	$(call offline_sim,mismatch$(MISMATCH_SAMPLES),offline/mismatch.toml,cal_ac --corner tt --samples $(MISMATCH_SAMPLES) -j $(OFFLINE_JOBS))
 	$(PYTHON) offline/summary.py mismatch $(OFFLINE)/mismatch$(MISMATCH_SAMPLES)/spec/values.csv --title "mismatch, $(MISMATCH_SAMPLES) samples at tt"
+
+# Reset in the middle of each polarity's search, against a calibration without it
+RESET_CORNER ?= tt
+
+cal-reset: all
+	$(call offline_sim,cal_reset_$(RESET_CORNER),offline/reset.toml,cal_reset --corner $(RESET_CORNER) --samples 0 -j 1)
+	@$(call offline_table,cal_reset_$(RESET_CORNER))
+
+# Calibration at each corner, then f0 and Q at the held code at the ends of temperature and supply
+DRIFT_CORNERS ?= tt,ss_cold,ff_hot,ss_hot,ff_cold
+
+drift: all
+	$(call offline_sim,drift,offline/drift.toml,cal_drift --corner $(DRIFT_CORNERS) --samples 0 -j $(OFFLINE_JOBS))
+	@$(call offline_table,drift)
 
 # Offset sigmas of the comparator and the replica, 20 samples at tt
 offset-sigmas: netlist

@@ -8,8 +8,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "offline"))
 
+import cal_drift  # noqa: E402
+import cal_reset  # noqa: E402
 import force_offset  # noqa: E402
 import summary  # noqa: E402
+from bunting.measure import MeasurementError  # noqa: E402
+from bunting.ngspice import SimulationError  # noqa: E402
 
 COMPARATOR = """** sch_path: cells/bq_cmp.sch
 .subckt bq_cmp VDD VSS INP INN CLK OUT
@@ -156,3 +160,99 @@ class TestPivot:
         rows = [("f0", "ss_hot", 98.91, "kHz"), ("q", "ff_cold", 0.55, "")]
         table = summary.pivot(summary.read_values(write_values(tmp_path / "values.csv", rows)))
         assert "| f0 (kHz) | 98.91 |  |" in table.splitlines()
+
+
+def reset_waves(fall=14.3e-6, rise=17.3e-6, pol_from=24.5e-6, done_at=61.5e-6, supply=1.8):
+    """RST_N released at 3 us, low again from fall to rise, pol high from pol_from, DONE from done_at."""
+    time = np.arange(0, 100e-6, 10e-9)
+    reset_n = np.where((time > 3e-6) & ~((time > fall) & (time < rise)), supply, 0.0)
+    pol = np.where((time > pol_from) & ~((time > fall) & (time < rise + 21.5e-6)), supply, 0.0)
+    done = np.where(time > done_at, supply, 0.0)
+    return time, reset_n, done, pol
+
+
+class TestResetRun:
+    def test_reset_in_polarity_a(self):
+        print("checking a reset in polarity A's search")
+        assert cal_reset.interrupted_polarity(*reset_waves(), 0.9) == 0
+
+    def test_reset_in_polarity_b(self):
+        print("checking a reset in polarity B's search")
+        assert cal_reset.interrupted_polarity(*reset_waves(fall=34.3e-6, rise=37.3e-6, done_at=81.5e-6), 0.9) == 1
+
+    def test_reset_after_done_fails(self):
+        print("checking that a reset after DONE fails")
+        with pytest.raises(MeasurementError, match="already finished"):
+            cal_reset.interrupted_polarity(*reset_waves(fall=50e-6, rise=53e-6, done_at=46.5e-6), 0.9)
+
+    def test_no_reset_fails(self):
+        print("checking that a run with no second reset fails")
+        time, reset_n, done, pol = reset_waves()
+        reset_n = np.where(time > 3e-6, 1.8, 0.0)
+        with pytest.raises(MeasurementError, match="released 1 times"):
+            cal_reset.interrupted_polarity(time, reset_n, done, pol, 0.9)
+
+    def test_two_resets_fail(self):
+        print("checking that a run with two resets in mid-search fails")
+        time, reset_n, done, pol = reset_waves()
+        reset_n = np.where((time > 30e-6) & (time < 31e-6), 0.0, reset_n)
+        with pytest.raises(MeasurementError):
+            cal_reset.interrupted_polarity(time, reset_n, done, pol, 0.9)
+
+    def test_code_change_both_orders(self):
+        print("checking the largest code change in both orders")
+        assert cal_reset.code_change([13, 14, 14, 0], [13, 14, 14, 0]) == 0
+        assert cal_reset.code_change([13, 14, 14, 0], [13, 16, 15, 1]) == 2
+        assert cal_reset.code_change([13, 16, 15, 1], [13, 14, 14, 0]) == 2
+        assert cal_reset.code_change([13, 14, 14, 0], [10, 14, 14, 0]) == 3
+
+    def test_code_change_refuses_unequal(self):
+        with pytest.raises(MeasurementError):
+            cal_reset.code_change([13, 14, 14, 0], [13, 14])
+        with pytest.raises(MeasurementError):
+            cal_reset.code_change([], [])
+
+    def test_deck_holds_the_parameter_once(self):
+        print("checking that the reset deck holds the line that the run replaces")
+        deck = (cal_reset.harness.DECKS / cal_reset.DECK).read_text()
+        assert deck.count(cal_reset.PARAMETER + "\n") == 1
+        assert "{reset_at}" in deck and "{reset_at+reset_for}" in deck
+
+
+HEADER = """* ss_hot
+.include /pdk/corners/ss.spice
+.option seed=1
+.temp 85
+.param vdd=1.62
+"""
+
+
+class TestDriftRun:
+    def test_retarget(self):
+        print("checking that the header moves to 0 C and 1.98 V and keeps the rest")
+        text = cal_drift.retarget(HEADER, 0, 1.98)
+        lines = text.splitlines()
+        assert ".temp 0" in lines and ".param vdd=1.98" in lines
+        assert ".temp 85" not in lines and ".param vdd=1.62" not in lines
+        assert ".include /pdk/corners/ss.spice" in lines and ".option seed=1" in lines
+
+    @pytest.mark.parametrize("header, match", [
+        (HEADER.replace(".temp 85\n", ""), "0 .temp"),
+        (HEADER.replace(".param vdd=1.62\n", ""), "0 .param vdd"),
+        (HEADER + ".temp 27\n", "2 .temp"),
+    ])
+    def test_retarget_refuses_garbled(self, header, match):
+        with pytest.raises(SimulationError, match=match):
+            cal_drift.retarget(header, 0, 1.98)
+
+    def test_drift_sign_and_size(self):
+        print("checking the drift's sign and size")
+        assert cal_drift.drift_pct(102.0, 100.0) == pytest.approx(2.0)
+        assert cal_drift.drift_pct(98.0, 100.0) == pytest.approx(-2.0)
+        assert cal_drift.drift_pct(100.0, 98.0) == pytest.approx(100 * (100 / 98 - 1))
+
+    def test_drift_refuses_zero(self):
+        with pytest.raises(MeasurementError):
+            cal_drift.drift_pct(100.0, 0.0)
+        with pytest.raises(MeasurementError):
+            cal_drift.drift_pct(0.0, 100.0)

@@ -33,15 +33,15 @@ runs IBIAS at 90% and 110% at each corner, with bq_core extracted and the
 other blocks from their schematics. q_margin_pct is the smaller of
 q/0.50 - 1 and 0.95/q - 1.
 
-======= ======== ============ ============ ============= ==============
+======= ======== ============ ============= ============= ============
 corner  Q before Q, IBIAS 90% Q, IBIAS 100% Q, IBIAS 110% least margin
-======= ======== ============ ============ ============= ==============
-tt      0.744    0.691        0.689        0.690         37.8%
-ss_cold 0.900    0.833        0.832        0.832         14.1%
-ff_hot  0.620    0.571        0.575        0.572         14.2%
-ss_hot  0.941    0.866        0.870        0.870         9.2%
-ff_cold 0.596    0.552        0.552        0.551         10.2%
-======= ======== ============ ============ ============= ==============
+======= ======== ============ ============= ============= ============
+tt      0.744    0.691        0.689         0.690         37.4%
+ss_cold 0.900    0.833        0.832         0.832         14.1%
+ff_hot  0.620    0.571        0.575         0.572         14.2%
+ss_hot  0.941    0.866        0.870         0.870         9.2%
+ff_cold 0.596    0.552        0.552         0.551         10.2%
+======= ======== ============ ============= ============= ============
 
 f0 stays within 99.21 to 101.00 kHz over the 15 points, and the trim
 margins are those of the sign-off before the change, because R1 is outside
