@@ -56,6 +56,8 @@ xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 
 * Q setting resistor and DC path of the LP node
+* R1 puts Q about 9% inside 0.50 and 0.95 at ss_hot and ff_cold. R2 keeps
+* its ratio to R1, which is the gain from HP's noise currents to LP.
 xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=179.5
 xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1413
 .ends
