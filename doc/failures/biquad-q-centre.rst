@@ -70,6 +70,12 @@ Over the 5-sample mismatch sets (``signoff sim signoff/biquad.toml cal_ac
 0.874 at ss_hot and 0.545 to 0.553 at ff_cold, so its margin is 8.7 to
 10.6%, with f0 at 99.62 to 101.19 kHz.
 
+The model takes R1 and R2 from ``benches/model_blocks.sp``, which has the
+new lengths. The model bench (``signoff sim signoff/biquad.toml model``)
+gives f0 within 0.57% of the transistors at tt and 0.21% at ss_hot, and
+its Q reads 0.695 and 0.890 where the transistors give 0.689 and 0.870.
+The other three corners of the model were not run.
+
 The sign-off now holds Q 5% inside the window at every corner
 (``q_centred``) and within 0.50 to 0.95 over the 5-sample mismatch sets at
 ss_hot and ff_cold (``q_mismatch_ends``, the samples of ``f0_mismatch_ends``).
