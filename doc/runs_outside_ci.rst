@@ -314,18 +314,21 @@ itself. The configuration's limits (94 to 106 kHz, 0.50 to 0.95, and 6% of
 change) apply the specification's windows to a held code, which the
 specification itself does not ask for.
 
-The table is from ``signoff sim offline/drift.toml cal_drift --corner ss_hot
---samples 0 -j 1``, core extracted, calibrated to codes 24 and 23.
+The table is from ``signoff sim offline/drift.toml cal_drift --corner ss_hot``
+and ``--corner ff_cold`` (each ``--samples 0 -j 1``), core extracted. The
+code was 24 and 23 at ss_hot and 6 and 8 at ff_cold.
 
-===================== ======== ========== =====
-held code run at      f0 (kHz) change (%) Q
-===================== ======== ========== =====
-85 C, 1.62 V (ss_hot) 99.88    0          0.870
-0 C, 1.62 V           100.24   +0.36      0.832
-0 C, 1.98 V           101.60   +1.73      0.839
-85 C, 1.98 V          101.00   +1.12      0.874
-===================== ======== ========== =====
+============ ================ ============ ================= =============
+held code at f0, ss_hot (kHz) Q, ss_hot    f0, ff_cold (kHz) Q, ff_cold
+============ ================ ============ ================= =============
+the corner   99.88            0.870        101.00            0.552
+0 C, 1.62 V  100.24 (+0.36%)  0.832        99.54 (-1.45%)    0.546
+0 C, 1.98 V  101.60 (+1.73%)  0.839        101.00 (0%)       0.552
+85 C, 1.62 V 99.88 (0%)       0.870        101.92 (+0.91%)   0.588
+85 C, 1.98 V 101.00 (+1.12%)  0.874        103.05 (+2.02%)   0.592
+============ ================ ============ ================= =============
 
-At ss the supply moves f0 more than the temperature does (+1.1 to +1.4%
-from 1.62 to 1.98 V). Q stays within 0.832 to 0.874. The other four
-corners have not been run.
+f0 rises with the supply at both corners (+1.1 to +1.5%) and with the
+temperature at ff (+0.9 to +2.0% from 0 to 85 C). The largest change is
++2.0%, for a part calibrated at ff_cold and run at 85 C and 1.98 V, and Q
+stays within 0.546 to 0.874. tt, ss_cold and ff_hot have not been run.
