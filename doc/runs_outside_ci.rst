@@ -328,7 +328,8 @@ the corner   99.88            0.870        101.00            0.552
 85 C, 1.98 V 101.00 (+1.12%)  0.874        103.05 (+2.02%)   0.592
 ============ ================ ============ ================= =============
 
-f0 rises with the supply at both corners (+1.1 to +1.5%) and with the
-temperature at ff (+0.9 to +2.0% from 0 to 85 C). The largest change is
+f0 rises with the supply at both corners (+1.1 to +1.5% from 1.62 to
+1.98 V). From 0 to 85 C it rises by 2.0 to 2.4% at ff and falls by 0.4 to
+0.6% at ss. The largest change is
 +2.0%, for a part calibrated at ff_cold and run at 85 C and 1.98 V, and Q
 stays within 0.546 to 0.874. tt, ss_cold and ff_hot have not been run.
