@@ -523,3 +523,24 @@ C {capa.sym} 2800 600 0 0 {name=C11 m=1 value=2f footprint=1206 device="wire loa
 C {lab_pin.sym} 2800 570 0 0 {name=l125 lab=SN}
 C {lab_pin.sym} 2800 630 0 0 {name=l126 lab=VSS}
 T {wire load: 2 fF} 2820 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=M26
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 370 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} 80 400 0 0 {name=l201 lab=CLK}
+C {lab_pin.sym} 120 430 0 1 {name=l202 lab=TAIL}
+C {lab_pin.sym} 120 400 0 1 {name=l203 lab=VDD}
+T {1/0.15: holds TAIL at VDD while CLK is low, so the pair is off and RAMP and REF see a fixed load} 100 520 0 0 0.15 0.15 {}
+T {through the window. A floating tail charges up through the pair for microseconds and drags both} 100 540 0 0 0.15 0.15 {}
+T {inputs by up to 0.8 mV, by different amounts in the two polarities.} 100 560 0 0 0.15 0.15 {}

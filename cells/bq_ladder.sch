@@ -512,8 +512,8 @@ C {lab_pin.sym} 1820 300 0 1 {name=l160 lab=VSS}
 T {2/0.5: under 500 Ohm against 250 kOhm, so Vs moves under 0.2% with corners} 1890 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 560 0 0 {name=M2
 L=0.5
-W=4
-nf=2
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -528,11 +528,11 @@ C {lab_pin.sym} 420 530 0 1 {name=l161 lab=VCM}
 C {lab_pin.sym} 380 560 0 0 {name=l162 lab=POL_B}
 C {lab_pin.sym} 420 590 0 1 {name=l163 lab=SEL}
 C {lab_pin.sym} 420 560 0 1 {name=l164 lab=VSS}
-T {lvt 4/0.5 pair: about 5 kOhm at ss 1.62 V 0 C with the node at 0.9 V} 490 540 0 0 0.15 0.15 {}
+T {lvt 8/0.5 and 8/0.35, the same as the core's ramp level select (MRT, MRV), so SEL and RS look alike to the sample switches} 490 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=M3
-L=0.5
-W=4
-nf=2
+L=0.35
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -549,8 +549,8 @@ C {lab_pin.sym} 420 730 0 1 {name=l167 lab=VCM}
 C {lab_pin.sym} 420 700 0 1 {name=l168 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 560 0 0 {name=M4
 L=0.5
-W=4
-nf=2
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -567,9 +567,9 @@ C {lab_pin.sym} 920 590 0 1 {name=l171 lab=SEL}
 C {lab_pin.sym} 920 560 0 1 {name=l172 lab=VSS}
 T {same as M2, M3: T2 tap for polarity B} 990 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 700 0 0 {name=M5
-L=0.5
-W=4
-nf=2
+L=0.35
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -586,8 +586,8 @@ C {lab_pin.sym} 920 730 0 1 {name=l175 lab=T2}
 C {lab_pin.sym} 920 700 0 1 {name=l176 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 560 0 0 {name=M6
 L=0.5
-W=4
-nf=2
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -602,11 +602,13 @@ C {lab_pin.sym} 1420 530 0 1 {name=l177 lab=SEL}
 C {lab_pin.sym} 1380 560 0 0 {name=l178 lab=SMP}
 C {lab_pin.sym} 1420 590 0 1 {name=l179 lab=REF}
 C {lab_pin.sym} 1420 560 0 1 {name=l180 lab=VSS}
-T {same as M2, M3: 5 pF settles with tau under 100 ns through T2 and two gates} 1490 540 0 0 0.15 0.15 {}
+T {lvt 2/0.5 and 2/0.35, the same devices as the ramp reset switch (MRS) on the same SMP drive: in A REF takes its charge at VCM and RAMP at T2,} 1490 520 0 0 0.15 0.15 {}
+T {in B the other way round, so the two injections cancel at the comparator in both polarities. Never resize one without the other.} 1490 540 0 0 0.15 0.15 {}
+T {Cref settles with tau under 100 ns through T2 and two gates.} 1490 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 700 0 0 {name=M7
-L=0.5
-W=4
-nf=2
+L=0.35
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

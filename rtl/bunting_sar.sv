@@ -138,12 +138,19 @@ module bunting_sar (
 
     // Strobe half a cycle after the window closes, so that the replica's
     // turn-off tail lands on the ramp as its turn-on tail was missing, and
-    // the decision is ready for the next rising edge.
+    // the decision is ready for the next rising edge. The strobe ends with
+    // phase 3 on that edge, a full period before the next window, so that
+    // the comparator's precharge kick on RAMP and REF settles through the
+    // reset and sample switches; the output latch holds the decision.
+    logic strobe;
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            cmp_clk <= 1'b0;
+            strobe <= 1'b0;
         else
-            cmp_clk <= (state == TRIAL) && (phase == 2'd3);
+            strobe <= (state == TRIAL) && (phase == 2'd3);
     end
+
+    assign cmp_clk = strobe && (state == TRIAL) && (phase == 2'd3);
 
 endmodule

@@ -70,7 +70,7 @@ def test_bench_catches_faulty_logic(tmp_path, changes, why, rtl_mutant):
 
 @pytest.mark.parametrize("changes, why", [
     ([("code_a    <= 5'd0;", "")], "code_a not reset"),
-    ([("cmp_clk <= 1'b0;", ";")], "cmp_clk not reset"),
+    ([("step      <= 1'b0;", "")], "step not reset"),
 ])
 def test_bench_counts_unreset_outputs_as_unknown(tmp_path, changes, why, rtl_mutant):
     print(f"running the bench on a mutant: {why}")

@@ -166,7 +166,7 @@ fet("MOFF", SWN, x3 + 2600, 250, "NTR", "REP_EN_B", "VSS", "pulls the replica ta
 x4 = 10800
 s.text(x4, -760, "Ramp reset; the replica's output waits on RS outside the window", 0.35)
 gate("MRS", x4, -600, "RAMP", "RS", "RST", "RST_B", RAMPN, RAMPP,
-     note="2 um lvt pair: its charge lands on RAMP when the reset opens")
+     note="2 um lvt pair, the same devices as the ladder's REF switch on the same drive, so that their injections cancel at the comparator")
 gate("MRT", x4, -400, "RS", "T2", "POL_B", "POL", RSN, RSP)
 gate("MRV", x4, -200, "RS", "VCM", "POL", "POL_B", RSN, RSP)
 
