@@ -2,57 +2,159 @@ Calibration: codes split between the polarities
 ===============================================
 
 The two searches should differ only by the replica's and the comparator's
-offsets, which are under 0.1 mV without mismatch. With nominal devices
-polarity A returned code 18 and polarity B code 14 at tt, and the split was
-4 to 6 codes at the other corners (cal_ac, samples 0). The mean was still
-right (f0 from 98.6 to 99.9 kHz over the five corners), but each code of split takes DAC range
-that the offsets of a mismatched part need.
+offsets, which are under 0.1 mV without mismatch. With nominal devices they
+split by 2 to 4 codes. The reset switch on RAMP was first a pair of 8 um
+devices, sized when it carried the replica's signal current, and was cut to
+2 um (MRS) once the step moved into the window. The split then stood at 15
+and 17 at tt, 25 and 25 at the ss corners, 5 and 9 at ff_hot and 6 and 10 at
+ff_cold (sign-off run, earlier core). Later cores gave 13 and 14 at tt.
 
-The reset switch on RAMP was a pair of 8 um devices, sized when it carried
-the replica's signal current. Its channel charge lands on the 5 pF ramp when
-the reset opens. Once the step was moved into the window (see the note on the
-ramp start error) the switch carries only the offset current, so it was cut
-to 2 um. The split dropped to -1 to -4 codes (polarity A below B). With the
-later core (one stage 2 pair, 2.5/20 pairs) the sign-off run gives 15 and 17
-at tt, 25 and 25 at ss_cold and ss_hot, 5 and 9 at ff_hot, 6 and 10 at
-ff_cold.
+Cause
+-----
 
-The rest is not fixed. A transient run of the cal_ac deck at tt with the code
-held at 16 (2 um switch, first core) shows that the replica integrates 3.5% more than its goal in
-polarity A and 2.2% less in polarity B, while its DC transfer is the same in
-both polarities within 0.01% (replica_dc with POL set either way). The
-difference builds up in the first 0.4 us of the window and in the settling
-after it, so it comes from the replica's response to the step edge rather
-than from its offset. It is listed under the offset-split finding in the
-design review.
+An earlier version of this note blamed the reference switch's leakage for
+REF's drift after the sample (1.33 mV below T2 at the switch's opening,
+0.78 mV at the strobe, at ff_cold). That was wrong. An off-state run of the
+switches gives time constants of 14 to 58 ms, and the runs below show REF
+flat to 1 uV between the opening and the strobe once the comparator is held
+still.
 
-The model bench made the split visible. Its first model, whose replica and
-comparator had no polarity of their own, calibrated to 6 and 6 at ff_cold
-where the transistors gave 6 and 9, while the replica's block run (ideal
-taps through 10 kOhm, comparator on the ramp, code 6) integrated 1.249 and
-1.259 times the step in the two polarities, almost alike. Runs of the
-biquad_cal.sp deck at ff_cold with the sign-off's header, netlist (core
-extracted) and .spiceinit, saving RAMP, REF, T1, T2 and VCM, show where it
-comes from. The .spiceinit matters: without its ngbehavior=hsa the same deck
-gave codes 5 and 7. At
-the strobe REF sits 0.31 mV below VCM in polarity A (sampled from VCM) and
-0.76 mV below T2 in polarity B (sampled from T2), so A needs a ramp gain of
-1.243 and B one of 1.291. The step also kicks T1 by up to 53 mV, T2 by
-14 mV and VCM by 6 mV on the edge that opens the reference switch. A copy of
-the top level with the reference sample ended half a period earlier and the
-comparator reset at the start of the reset cycle (both driven from PWL
-sources in that copy only, not in the product) shows that the kick is not
-the main cause. REF settles to within 0.01 mV of T2 while it is sampled, and
-steps 1.33 mV below it when the switch opens, which is the transmission
-gate's charge injection at T2's level. It then relaxes through the switch's
-leakage to 0.78 mV below T2 at the strobe. In that copy the codes were 7 and
-8, with the same mean. Charge cancellation in the reference switch (a dummy
-half-size pair, or equal injection in both polarities) is the fix to try
-next. It has not been tried.
+The terms were separated in a copy of the top level (core extracted, the
+other blocks from their schematics) driven at its SAR pins by PWL sources
+with the SAR's sequence, at a fixed code of 14 (24 at ss_hot), two trials in
+each polarity, saving REF, RAMP, T1, T2, VCM and the comparator's tail.
+Variants held the step off, held the core's replica off, or held the
+comparator's tail at VDD while it precharged. Figures are in mV, A then B,
+from the second trial of each polarity.
 
-The model bench's replica transient now uses the real ladder and Cref, and
-it sees the same effect at ff_cold: the reference ends 0.05 mV below VCM in
-A and 0.50 mV below T2 in B at the strobe. With those errors the model
-calibrated to 6 and 8 at ff_cold where the transistors gave 6 and 9 (DAC
-unit at IBIAS/40), and to 5 and 8 where they give 6 and 8 with the unit at
-IBIAS/39.
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - ff_cold
+   * - REF switch injection at its opening (4/0.5 lvt gate, two fingers)
+     - -0.77, -0.87
+     - -1.22, -1.21
+   * - ramp reset injection at its opening (MRS, 2 um)
+     - -0.40, -0.34
+     - -0.62, -0.53
+   * - step's kick kept on REF (with the step less without it)
+     - +0.003, +0.009
+     - +0.25, +0.01
+   * - drift of REF from the opening to the strobe, floating comparator tail
+     - +0.77, +0.53
+     - +0.82, +0.50
+   * - drift of REF from the opening to the strobe, tail held (leakage)
+     - under 0.001
+     - under 0.001
+   * - A's excess at the comparator less B's, at the strobe
+     - +0.68
+     - +1.07
+
+The split is the injection of the two switches that end the sample. REF and
+RAMP both fall when their switches open, and in each polarity one of them is
+the reference and the other the ramp's start. A charge that lowers REF helps
+A and hinders B, and one that lowers RAMP does the opposite, so the two
+cancel only if they are equal. The REF switch had twice MRS's channel, so
+its larger share split the codes. The step's kick reaches REF through the
+opening switch only at ff_cold in A, and then by an amount that depends on
+the edges' exact timing.
+
+The drift that the earlier note saw is the comparator's. While CLK is low
+the StrongARM's tail node floats, and it charges up through the input pair
+in weak inversion for microseconds (0.475 to 0.547 V over the window at tt).
+The pair's gate charge follows it and lifts RAMP and REF together, by
+different amounts in the two polarities because the two gates sit at
+different voltages. It moved the split by 0.01 mV, but the error that the
+mean of the two codes keeps by about 0.2 mV at tt. The comparator's
+precharge kick also reached REF and RAMP only 0.5 us before the sample
+ended, and at ss_hot they were still 0.08 mV from their taps through T2.
+
+Fix
+---
+
+- The REF switch (M6, M7 in bq_ladder) is now the same lvt pair as MRS
+  (2/0.5 and 2/0.35) on the same drive, and the ladder's level select is the
+  same as the core's ramp level select (8/0.5 and 8/0.35). In A REF takes
+  its charge at VCM and RAMP at T2, in B the other way round, so the two
+  injections cancel at the comparator in both polarities.
+- bq_cmp holds its tail at VDD through M26 (pfet 1/0.15) while CLK is low.
+  The input pair is off, so RAMP and REF carry a fixed load through the
+  window.
+- The SAR ends the strobe on the rising edge that starts the reset cycle
+  rather than half a period later (cmp_clk is the negative-edge strobe gated
+  by phase 3). The precharge kick has a whole period to settle, and the
+  comparator's output latch holds the decision.
+
+With the matched switches alone the split at the comparator fell from
++0.68 to -0.20 mV at tt and from +1.07 to -0.11 mV at ff_cold, but grew from
+-0.20 to -0.41 mV at ss_hot. With all three changes it is -0.20 mV at tt and
+-0.39 mV at ss_hot, and REF and RAMP leave their taps by the matched
+injection only (-0.35 and -0.39 mV at tt).
+
+What is left
+------------
+
+The rest is the replica's. With the switch terms gone, the ramp travels
+0.2 mV (tt), 0.44 mV (ss_hot) and 0.05 mV (ff_cold) further in B than in A,
+beyond the reset injection. Holding chop and swap still through the window
+halves it at ss_hot, and reversing chop's direction in B does not change it,
+so it follows the replica's exchange at mid-window and not one switch's
+glitch. The extracted coupling of RAMP to STEP and STEP_B (2.5 and 2.2 fF)
+is not the cause (removing it moved the split by 0.003 mV).
+
+cal_ac with nominal devices on this revision (core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - 100%
+     - 13, 13
+     - 24, 22
+     - 5, 5
+     - 24, 22
+     - 6, 6
+   * - 90%
+     - 17, 17
+     - 30, 28
+     - 8, 8
+     - 29, 28
+     - 9, 10
+   * - 110%
+     - 10, 9
+     - 19, 18
+     - 2, 2
+     - 19, 18
+     - 3, 3
+
+The codes are within 1 of each other everywhere except at ss_cold (100% and
+90%) and ss_hot (100%), where the replica's term splits them by 2. f0 lies
+between 98.58 and 100.42 kHz in these 15 runs. With the matched switches
+alone (the comparator and the SAR as before) the same runs gave 99.35 to
+101.26 kHz, the old circuit's f0 to 0.01 kHz at four corners and 0.5% lower
+at ss_hot, so the switch change leaves f0 in place. Holding the comparator's tail moved f0 down by 0.8% at
+tt and 2.1% at ff_cold, because the drift that it removes had lifted REF
+ahead of the ramp in both polarities. Crep's centring has to take this in.
+
+cmp_pol
+-------
+
+cmp_pol used to hold the step high, feed VCM without a load, reset the ramp
+through an ideal switch and load both inputs with 50 x 50 um capacitors, and
+it measured the threshold at the comparator's own inputs, which no sampling
+error can move. It now runs one trial as the SAR does, through the kit's
+drivers, with the core for its ramp reset gate and for its loads on VCM, T1
+and T2, the ladder, the DAC at mid scale and Crep and Cref at the top
+level's size. The core's replica is held off and a bench current stands in
+for it through the window. The threshold is searched on that current, and
+it is referred to the ladder taps by the errors of REF and RAMP at the
+strobe, which a run with the current off gives. On the old ladder and
+comparator at tt it reads a split of -0.45 mV (sample_split_mv), and on this
+revision -0.007 mV.
