@@ -32,15 +32,73 @@ Attempts
    the window's start as it does at mid-window. This is kept: with 5.0 mV
    forced either way the codes no longer move at all.
 
+4. The polarity split was removed at its source (see the note on the
+   polarity split), and the comparator's tail is held at VDD while it
+   precharges (see the note on its floating tail). The comparator's input
+   load on RAMP and REF through the window is then the input pair's
+   off-state capacitance alone, 78 to 80 fF at the five corners for the
+   24/2 pair and 286 to 293 fF for a 48/4 pair (AC at 100 kHz, bq_cmp
+   schematic with CLK low). A four times larger pair would therefore add a
+   fixed 210 fF (4.5% of Crep, within 0.15% over the corners), which a
+   smaller Crep can take, unlike the state-dependent load of the first
+   attempt. It would still halve the offset only.
+
 Result
 ------
 
-The replica's offset is out of the codes, and f0 lies between 97.0 and
-101.7 kHz in all 12 cases (96.6 to 102.9 kHz before the third attempt). The
-comparator's offset still splits the searches by 8 to 9 codes, so one
-search reaches a rail in 8 of the 12 cases. With nominal devices the two
-searches also end 2 codes apart at tt, ff_hot and ff_cold (see the note on
-the polarity split), which takes range at the bottom. A latch that can
-follow an auto-zeroed preamplifier (a tail that does not swing at the
-strobe) and the cause of that split are the next steps. The item stays in
-``signoff/pending`` with these figures.
+With nominal devices the two searches now end within 1 of each other except
+at the ss corners, where they end 2 apart, and the nominal codes at the
+range's ends are 28 to 29 at ss_hot and ss_cold with IBIAS at 90% and 2 to 3
+at ff_hot and ff_cold with 110% (cal_ac, core extracted). A 3-sigma
+comparator offset (2.08 mV) moves each search by 4 to 5.5 codes, so all 12
+cases of ``make forced-offset`` reach a rail (core from its schematic, the
+sigma not yet measured again with the tail held):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, IBIAS
+     - vos_cmp (mV)
+     - codes A, B (vos_rep -4.2 mV)
+     - codes A, B (vos_rep +4.2 mV)
+     - f0 (kHz)
+   * - ss_hot, 90%
+     - -2.08
+     - 31, 20
+     - 31, 20
+     - 97.93, 97.93
+   * - ss_hot, 90%
+     - +2.08
+     - 21, 31
+     - 22, 31
+     - 98.48, 98.97
+   * - ff_hot, 110%
+     - -2.08
+     - 5, 0
+     - 5, 0
+     - 101.88, 101.88
+   * - ff_hot, 110%
+     - +2.08
+     - 0, 4
+     - 0, 4
+     - 100.80, 100.80
+   * - ff_cold, 110%
+     - -2.08
+     - 5, 0
+     - 6, 0
+     - 99.63, 100.88
+   * - ff_cold, 110%
+     - +2.08
+     - 0, 5
+     - 0, 5
+     - 99.63, 99.63
+
+Every case keeps a margin of 0 LSB, against 1. Before the split was removed
+8 of the 12 did. The replica's forced offset moves a code by 1 in two cases.
+
+Keeping 1 LSB in every case needs the offset's half split under about 1
+code at both ends of the range, where the nominal codes leave 1 to 1.5
+codes. That is a comparator offset sigma near 0.15 mV, about 20 times the
+pair's area, or a trim range about 4 codes wider at each end. A 5-bit
+binary DAC whose largest step stays under 4% cannot exceed a span of 2.24
+(2.18 now). The item stays in ``signoff/pending`` with these figures.

@@ -155,6 +155,34 @@ and T2, the ladder, the DAC at mid scale and Crep and Cref at the top
 level's size. The core's replica is held off and a bench current stands in
 for it through the window. The threshold is searched on that current, and
 it is referred to the ladder taps by the errors of REF and RAMP at the
-strobe, which a run with the current off gives. On the old ladder and
-comparator at tt it reads a split of -0.45 mV (sample_split_mv), and on this
-revision -0.007 mV.
+strobe, which a run with the current off gives. It prints the split
+(sample_split_mv, held to 0.1 mV) and the error that the mean keeps
+(pol_diff_mv, twice that error, also held to 0.1 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cmp_pol (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - sample_split_mv
+     - -0.007
+     - -0.001
+     - -0.022
+     - 0.001
+     - -0.021
+   * - pol_diff_mv
+     - 0.104
+     - 0.062
+     - 0.149
+     - 0.085
+     - 0.137
+
+On the old ladder and comparator (with this revision's SAR timing) it reads
+-0.445 and 0.292 mV at tt. The old bench read -0.014 mV on the same circuit.
+The mean's term left over comes from the two switches' injection, which is
+0.02 to 0.06 mV (REF) and 0.04 to 0.10 mV (RAMP) larger at T2's level than
+at VCM's, and stands in ``signoff/pending``.
