@@ -8,8 +8,8 @@ IBIAS_CROSSINGS := ss_hot_ib90,ss_hot_ib110,ff_cold_ib90,ff_cold_ib110
 ALL_CROSSINGS := $(CROSSINGS),$(IBIAS_CROSSINGS)
 
 # Forced offsets in mV, three times the sigmas that make offset-sigmas prints
-VOS_REP_MV ?= 4.20
-VOS_CMP_MV ?= 2.08
+VOS_REP_MV ?= 5.11
+VOS_CMP_MV ?= 1.79
 VOS_REP := -$(VOS_REP_MV)e-3,$(VOS_REP_MV)e-3
 VOS_CMP := -$(VOS_CMP_MV)e-3,$(VOS_CMP_MV)e-3
 

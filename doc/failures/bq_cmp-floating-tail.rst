@@ -28,5 +28,8 @@ strobe half a period longer.
 
 cmp_pol at the five corners (schematic comparator and ladder, core
 extracted) gives the comparator's own offset as 0.017 to 0.035 mV and its
-delay as 2.0 to 3.6 ns. The comparator's noise (``make cmp-noise``) and its
-offset sigma with M26 in place have not been rerun.
+delay as 2.0 to 3.6 ns. Over 20 mismatch samples at tt (``make
+offset-sigmas``) its offset sigma is 0.597 mV, against 0.695 mV from the old
+bench on the old comparator, and the split that cmp_pol refers to the taps
+stays within -0.040 to 0.011 mV. The comparator's noise (``make
+cmp-noise``) has not been rerun with M26 in place.
