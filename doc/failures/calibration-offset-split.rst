@@ -49,56 +49,63 @@ Result
 With nominal devices the two searches now end within 1 of each other except
 at the ss corners, where they end 2 apart, and the nominal codes at the
 range's ends are 28 to 29 at ss_hot and ss_cold with IBIAS at 90% and 2 to 3
-at ff_hot and ff_cold with 110% (cal_ac, core extracted). A 3-sigma
-comparator offset (2.08 mV) moves each search by 4 to 5.5 codes, so all 12
-cases of ``make forced-offset`` reach a rail (core from its schematic, the
-sigma not yet measured again with the tail held):
+at ff_hot and ff_cold with 110% (cal_ac, core extracted). With the tail
+held, the comparator's offset sigma is 0.597 mV and the replica's 1.70 mV
+(``make offset-sigmas``, 20 samples at tt, core from its schematic), so
+``make forced-offset`` now forces 1.79 and 5.11 mV. A 3-sigma comparator
+offset still moves each search by 4 to 5 codes, and all 12 cases reach a
+rail (core from its schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - corner, IBIAS
      - vos_cmp (mV)
-     - codes A, B (vos_rep -4.2 mV)
-     - codes A, B (vos_rep +4.2 mV)
+     - codes A, B (vos_rep -5.11 mV)
+     - codes A, B (vos_rep +5.11 mV)
      - f0 (kHz)
    * - ss_hot, 90%
-     - -2.08
+     - -1.79
+     - 31, 21
      - 31, 20
-     - 31, 20
-     - 97.93, 97.93
+     - 98.48, 97.93
    * - ss_hot, 90%
-     - +2.08
-     - 21, 31
+     - +1.79
      - 22, 31
-     - 98.48, 98.97
+     - 23, 31
+     - 98.97, 99.50
    * - ff_hot, 110%
-     - -2.08
-     - 5, 0
-     - 5, 0
-     - 101.88, 101.88
+     - -1.79
+     - 4, 0
+     - 4, 0
+     - 100.80, 100.80
    * - ff_hot, 110%
-     - +2.08
+     - +1.79
      - 0, 4
      - 0, 4
      - 100.80, 100.80
    * - ff_cold, 110%
-     - -2.08
+     - -1.79
      - 5, 0
-     - 6, 0
-     - 99.63, 100.88
+     - 5, 0
+     - 99.63, 99.63
    * - ff_cold, 110%
-     - +2.08
+     - +1.79
      - 0, 5
      - 0, 5
      - 99.63, 99.63
 
-Every case keeps a margin of 0 LSB, against 1. Before the split was removed
-8 of the 12 did. The replica's forced offset moves a code by 1 in two cases.
+With the old 2.08 mV forced the same 12 cases also all reached a rail
+(codes 31 with 20 to 22 at ss_hot, 0 with 4 to 6 at the ff corners, f0 97.93
+to 101.88 kHz).
+
+Every case keeps a margin of 0 LSB, against 1, where 4 of the 12 kept 1 or
+more before these changes. The replica's forced offset moves a code by at
+most 1.
 
 Keeping 1 LSB in every case needs the offset's half split under about 1
 code at both ends of the range, where the nominal codes leave 1 to 1.5
-codes. That is a comparator offset sigma near 0.15 mV, about 20 times the
+codes. That is a comparator offset sigma near 0.15 mV, about 16 times the
 pair's area, or a trim range about 4 codes wider at each end. A 5-bit
 binary DAC whose largest step stays under 4% cannot exceed a span of 2.24
 (2.18 now). The item stays in ``signoff/pending`` with these figures.
