@@ -10,9 +10,9 @@ range, where a code is 1.8% of the current, and by about half that at the
 bottom.
 
 The check is cal_ac at ss_hot with IBIAS at 90% and at ff_hot and ff_cold
-with 110%, with the replica's offset forced to plus and minus 5.0 mV and the
-comparator's to plus and minus 2.08 mV (3 sigma of each), in all four sign
-combinations (``make forced-offset``).
+with 110%, with the replica's and the comparator's offsets forced to plus
+and minus 3 sigma of each, in all four sign combinations (``make
+forced-offset``, the values in offline/offline.mk).
 
 Attempts
 --------
