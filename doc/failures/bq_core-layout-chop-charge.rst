@@ -43,3 +43,19 @@ put some terminal columns off the 5 nm grid. Magic then wrote one via2 only
 0.275 um wide, with no cut, into the GDS, which opened the mirror's gate
 node G1, and Magic's own DRC count did not show it (LVS did). The script
 now snaps every column to the grid.
+
+Magic's three problems at GDS output
+------------------------------------
+
+While it writes the GDS, Magic reports three problems ("parent and child
+disagree on CIF", layer RPM). They are the top 0.26 um of the RPM shapes of
+the degeneration resistors RKHP, RKLP and RKKB, which stand 0.7 um apart,
+close enough for Magic to regenerate their RPM in the parent cell. The GDS
+was read back in KLayout: each of the three strips is fully covered by RPM,
+and the four resistors' RPM merges into four plain rectangles from 23.2 to
+40.3 um in y, the same as for RKKA, which is not flagged. No RPM space falls
+under 0.84 um, and KLayout's DRC and the layout-against-schematic match
+pass (``signoff run signoff/core.toml --only drc,lvs``). The three messages
+therefore change nothing in the written layout. Spacing the resistors
+beyond Magic's interaction distance would widen the widest band and the
+core, so it was not done.

@@ -68,3 +68,42 @@ samples. On that draw the replica gives 0.409%, stage 2's X+ 0.639% and X-
 signoff/pending. Two draws of 20 samples put all three sigmas between 0.41%
 and 0.64%, so the three ratios sit at the budget's 0.5% rather than inside
 it, and a larger sample would be needed to say which side of it each lies.
+
+Sixty samples and the tails
+---------------------------
+
+The match rows now read a DC bench of their own (core_match, code 16, about
+a second a sample), so that they can be judged on 60 samples. The X- row was
+replaced by one on X- over X+, because X- feeds only C2 and R2 and sets the
+LP gain near f0, not f0. With the core extracted, 60 samples at tt give
+0.487% for the replica, 0.633% for stage 2's X+ and 0.381% for X- over X+
+(core_match). X+ lags by 4.2 degrees at 100 kHz.
+
+Stage 2's loads and copies were then drawn at stage 1's load size (1/12 lvt,
+four times the area of 0.5/6), DRC and LVS clean at the same core area. On a
+draw that the renumbered devices reshuffled, the X+ sigma read 0.604%, but
+X+ lagged by 8.7 degrees at 100 kHz, and the whole circuit's Q rose from
+0.947 to 1.021 at ss_hot and from 0.900 to 0.965 at ss_cold (cal_ac, core
+extracted), against 0.95. NMOS sinks at 2/4 instead of 1/2 on top of that
+read 0.664% on another reshuffled draw. Neither was kept.
+
+A 1 mV threshold step on one device at a time (extracted core with the 1/12
+copies, tt, code 16) shows where the ratio of stage 2's X+ gm to stage 1's
+comes from:
+
+=========================================== ============ ========
+device                                      size (um)    %/mV
+=========================================== ============ ========
+each pair tail (MT1A to MT2B)               2.5/20       0.40
+each PMOS cascode on the X+ path            10/5         0.11
+each stage 2 load or copy on the X+ path    1/12         0.052
+each stage 1 mirror load                    1/12         0.046
+each NMOS sink (MKKB, MKHP)                 1/2          0.025
+each input pair device                      1.25/20      0.002 to 0.004
+=========================================== ============ ========
+
+The four tails carry most of the variance of both ratios, because each
+tail's current sets its quad's gm and the chop does not reach it. Halving
+the tail term needs four times the tail area, which multiplies the load on
+the IB line, whose settling within the reset cycle already limits the
+calibration. The X+ row therefore stays listed in signoff/pending.
