@@ -52,8 +52,7 @@ vchop chopl 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd} 7u {
 vpol poll 0 pwl(0 0 6u 0 6.001u {vdd})
 vswap swapl 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd}
 + 8u {vdd} 8.001u 0)
-vcmp cmpl 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u 0
-+ 9.5u 0 9.501u {vdd})
+vcmp cmpl 0 pwl(0 0 1.5u 0 1.501u {vdd} 2u {vdd} 2.001u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0 9.5u 0 9.501u {vdd})
 xdren vdd 0 ren rep_en rep_en_b bq_drv
 xdrst vdd 0 rstl rst rst_b bq_drv
 xdstep vdd 0 stepl step step_b bq_drv
