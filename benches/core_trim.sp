@@ -29,7 +29,7 @@ rin vin_source vin 1k
 * Two trials of 4 us start at 2 us, the last of polarity A and then the
 * first of B: reset and reference sample 1 us, window 2 us with the chop at
 * its middle, then the strobe half a period after the window. The replica
-* waits in its second half's chop state, and the strobe from 1.5 us to 2.5 us
+* waits in its second half's chop state, and the strobe from 1.5 us to 2 us
 * is the previous trial's, whose end kicks the reference while it is sampled.
 * Each dc value is the level after calibration, which the AC's operating
 * point takes (replica, ladder and comparator off).
@@ -41,7 +41,7 @@ vchop chopl 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd}
 vpol poll 0 dc 0 pwl(0 0 6u 0 6.001u {vdd})
 vswap swapl 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0
 + 7u 0 7.001u {vdd} 8u {vdd} 8.001u 0)
-vcmp cmpl 0 dc 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u 0
+vcmp cmpl 0 dc 0 pwl(0 0 1.5u 0 1.501u {vdd} 2u {vdd} 2.001u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0
 + 9.5u 0 9.501u {vdd})
 xdren vdd 0 ren rep_en rep_en_b bq_drv
 xdrst vdd 0 rstl rst rst_b bq_drv
