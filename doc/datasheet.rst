@@ -87,57 +87,61 @@ LPO load     2 pF
 Characteristics
 ---------------
 
-=======================================  =============  =========  =======  ========  ========  ========  ========
-figure                                   limit          source     tt       ss_cold   ff_hot    ss_hot    ff_cold
-=======================================  =============  =========  =======  ========  ========  ========  ========
-f0 after calibration (kHz)               94 to 106      extracted  100.04   100.34    100.18    99.98     101.26
-Q after calibration                      0.50 to 0.95   extracted  0.744    0.900     0.620     0.941     0.596
-THD at LPO, 50 mVpp at 10 kHz (%)        at most 2      extracted  0.0053   0.0052    0.0078    0.0097    0.0056
-calibration (cycles)                     at most 64     extracted  44       44        44        44        44
-trim margin (LSB)                        at least 1     extracted  13       7         4         7         6
-supply current (uA)                      at most 16     extracted  7.20
-LPO noise, 100 Hz to 1 MHz (uVrms)       at most 250    extracted  238.4
-rejection, 10 kHz over 1 MHz (dB)        at least 30    extracted  37.83
-LPO gain, 100 kHz over 10 kHz (dB)       -7 to 0        extracted  -2.43    -1.16     -3.35     -0.89     -3.43
-LPO phase, 100 kHz against 10 kHz (deg)  -95 to -65     extracted  -80.13   -81.20    -78.43    -81.86    -77.24
-model f0 after calibration (kHz)                        model      100.63   100.54    100.48    100.22    100.28
-model Q after calibration                               model      0.750    0.925     0.604     0.964     0.578
-model f0 against transistors (%)         at most 3      model      0.59     0.19      0.30      0.24      0.96
-buffer phase margin (deg)                at least 45    schematic  63.35    65.52     61.69     67.87     59.43
-replica linearity                        at least 0.99  schematic  0.997    0.996     0.998     0.998     0.996
-comparator threshold, A less B (mV)      -0.1 to 0.1    schematic  -0.014   -0.016    -0.012    -0.017    -0.012
-DAC span                                 at least 2.1   schematic  2.18     2.17      2.19      2.17      2.19
-largest DAC step (%)                     at most 4      schematic  3.79     3.78      3.82      3.78      3.82
-output resistance at BP (MOhm)           at least 40    schematic  811.6    799.8     777.6     677.5     801.6
-output resistance at HP (MOhm)           at least 40    schematic  1117     1028      1094      809.2     1167
-output resistance at LP (MOhm)           at least 40    schematic  1127     1037      1104      814.4     1178
-core f0 after its own trim (kHz)         94 to 106      core       97.90    98.54     97.55     97.94     97.84
-=======================================  =============  =========  =======  ========  ========  ========  ========
+============================================  =============  =========  =======  =======  =======  ======  =======
+figure                                        limit          source     tt       ss_cold  ff_hot   ss_hot  ff_cold
+============================================  =============  =========  =======  =======  =======  ======  =======
+f0 after calibration (kHz)                    94 to 106      extracted  99.13    99.65    98.95    99.37   98.89
+Q after calibration                           0.50 to 0.95   extracted  0.683    0.827    0.569    0.865   0.541
+Q, distance from the nearer limit (%)         at least 5     extracted  36.7     14.9     13.9     9.8     8.1
+THD at LPO, 50 mVpp at 10 kHz (%)             at most 2      extracted  0.0052   0.0051   0.0077   0.0094  0.0055
+calibration (cycles)                          at most 64     extracted  44       44       44       44      44
+trim margin (LSB)                             at least 1     extracted  13       7        5        7       6
+supply current (uA)                           at most 16     extracted  7.16
+LPO noise, 100 Hz to 1 MHz (uVrms)            at most 250    extracted  237.7
+rejection, 10 kHz over 1 MHz (dB)             at least 30    extracted  36.84
+LPO gain, 100 kHz over 10 kHz (dB)            -7 to 0        extracted  -2.98    -1.80    -3.81    -1.53   -4.00
+LPO phase, 100 kHz against 10 kHz (deg)       -95 to -65     extracted  -79.87   -81.12   -77.93   -81.74  -77.12
+model f0 after calibration (kHz)                             model      98.90    99.78    99.35    99.54   100.04
+model Q after calibration                                    model      0.682    0.848    0.554    0.884   0.536
+model f0 against transistors (%)              at most 3      model      0.23     0.13     0.40     0.18    1.17
+buffer phase margin (deg)                     at least 45    schematic  63.35    65.52    61.69    67.87   59.43
+replica linearity                             at least 0.99  schematic  0.997    0.996    0.998    0.998   0.996
+sampling error that splits the searches (mV)  -0.1 to 0.1    schematic  -0.0073  -0.0005  -0.0224  0.0008  -0.0210
+threshold A less B at the taps (mV)           -0.1 to 0.1    schematic  0.104    0.062    0.149    0.085   0.137
+DAC span                                      at least 2.1   schematic  2.18     2.17     2.19     2.17    2.19
+largest DAC step (%)                          at most 4      schematic  3.79     3.78     3.82     3.78    3.82
+output resistance at BP (MOhm)                at least 40    schematic  811.6    799.8    777.6    677.5   801.6
+output resistance at HP (MOhm)                at least 40    schematic  1117     1028     1094     809.2   1167
+output resistance at LP (MOhm)                at least 40    schematic  1127     1037     1104     814.4   1178
+core f0 after its own trim (kHz)              94 to 106      core       99.41    99.98    98.92    99.43   99.37
+============================================  =============  =========  =======  =======  =======  ======  =======
 
 The noise is a ``.noise`` estimate at the frozen code, because ngspice's
 devices are silent in transient. The supply current counts VDD, the IBIAS
 pin and VCM after calibration. The model rows give the model's f0 and Q
 after its own calibration, and the agreement row compares that f0 with the
 transistors' after theirs. The model's codes lie within half a code of the
-transistors' at every corner, and its Q reads 0.02 to 0.03 high at the ss
+transistors' at every corner, and its Q reads 0.02 high at the ss
 corners.
 
 These figures hold at one corner or under mismatch:
 
-====================================================  ===========  =========  =================================
-figure                                                limit        source     result
-====================================================  ===========  =========  =================================
-f0, 20 mismatch samples at tt (kHz)                   94 to 106    extracted  99.30 to 101.11, sigma 0.53%
-f0, 5 samples each at ss_hot and ff_cold (kHz)        94 to 106    extracted  99.72 to 101.45
-trim margin, the same samples (LSB)                   at least 1   extracted  1 to 8
-trim margin, IBIAS at 90%, ss_hot and ss_cold (LSB)   at least 1   extracted  2 and 2 (f0 99.55 and 100.42 kHz)
-trim margin, IBIAS at 110%, ff_hot and ff_cold (LSB)  at least 1   extracted  1 and 3 (f0 99.71 and 101.07 kHz)
-replica gm over stage 1, sigma (%)                    at most 0.5  schematic  0.409
-stage 2 X+ and X- gm over stage 1, sigma (%)          at most 0.5  schematic  0.639 and 0.511, not met
-SAR bench failures and unknown outputs                0 and 0      logic      0 and 0
-SAR setup and hold slack, slow and fast corners (ns)  at least 0   logic      296.67 and 0.240
-SAR routing and antenna violations                    0            logic      0
-====================================================  ===========  =========  =================================
+====================================================  ============  =========  =================================
+figure                                                limit         source     result
+====================================================  ============  =========  =================================
+f0, 20 mismatch samples at tt (kHz)                   94 to 106     extracted  98.56 to 100.23, sigma 0.51%
+f0, 5 samples each at ss_hot and ff_cold (kHz)        94 to 106     extracted  99.04 to 100.12
+Q, the same samples                                   0.50 to 0.95  extracted  0.539 to 0.874
+trim margin, the same samples (LSB)                   at least 1    extracted  1 to 8
+trim margin, IBIAS at 90%, ss_hot and ss_cold (LSB)   at least 1    extracted  2 and 1 (f0 99.45 and 100.32 kHz)
+trim margin, IBIAS at 110%, ff_hot and ff_cold (LSB)  at least 1    extracted  2 and 3 (f0 98.38 and 98.49 kHz)
+replica gm over stage 1, sigma of 60 samples (%)      at most 0.5   schematic  0.487
+stage 2 X+ gm over stage 1, sigma of 60 samples (%)   at most 0.5   schematic  0.633, not met
+stage 2 X- gm over X+, sigma of 60 samples (%)        at most 0.5   schematic  0.381
+SAR bench failures and unknown outputs                0 and 0       logic      0 and 0
+SAR setup and hold slack, slow and fast corners (ns)  at least 0    logic      296.43 and 0.145
+SAR routing and antenna violations                    0             logic      0
+====================================================  ============  =========  =================================
 
 Uncalibrated spread
 -------------------

@@ -313,6 +313,96 @@ simulated as a whole.
        DONE, about six time constants of the pole pair.
      - Row mismatch_draw (see DR15).
 
+Review of the complete build
+----------------------------
+
+A reading of the complete build, with runs outside CI at conditions and
+seeds that CI does not use, found the faults below. The figures in the last
+column come from ``signoff run signoff/biquad.toml`` and ``signoff run
+signoff/core.toml`` at the revision that carries this file unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it gave
+   * - DR17
+     - Q sat at 0.941 at ss_hot against 0.95 (0.948 over 12 mismatch samples
+       at seeds that CI does not use), because R1 was centred on an earlier
+       core.
+     - major
+     - R1 is 179.5 um long (179 kOhm at tt, was 193 kOhm) and R2 is scaled
+       with it to 1413 um, so that the LP noise does not rise (see the note
+       on the Q centre).
+     - Row q_centred (Q at least 5% inside both limits) at every corner:
+       Q 0.541 to 0.865, between 8.1% (ff_cold) and 36.7% (tt) inside the nearer limit. Row q_mismatch_ends over the 5-sample sets at ss_hot and
+       ff_cold: 0.539 to 0.874. ``noise`` at tt: 237.7 uVrms, 5.2% under 250.
+   * - DR18
+     - The two searches split by 2 to 4 codes with nominal devices, because
+       the REF switch took twice the ramp reset switch's charge when the
+       sample ended, and the comparator's floating tail dragged REF and RAMP
+       through the window. cmp_pol could not see it.
+     - major
+     - The REF switch and its level select are the same devices as the ramp
+       reset's on the same drive, so their injections cancel at the
+       comparator in both polarities. The comparator holds its tail at VDD
+       while it precharges, and its strobe ends with the reset cycle. cmp_pol
+       runs one trial in the SAR's sequence with the core's reset gate, the
+       ladder, a loaded VCM and the top level's capacitors (see the note on
+       the polarity split).
+     - ``cal_ac`` codes of the two searches: 13 and 13 at tt, 24 and 22 at ss_cold and ss_hot, 5 and 5 at ff_hot, 6 and 6 at ff_cold (within 2 with IBIAS at 90% and 110%). Row cmp_polarity
+       (sampling error that splits the searches): -0.022 to 0.001 mV. Row
+       cmp_polarity_mean is not met (0.062 to 0.149 mV against 0.1 mV) and is listed
+       in ``signoff/pending``.
+   * - DR19
+     - f0 was centred by balance. Crep is 6.4% under C1 to offset a ramp
+       shortfall of 8 to 10% that moves with the code, and the core's trim
+       bench, without the comparator and the sampled reference, landed 2%
+       under the whole circuit.
+     - major
+     - Not removed. The shortfall was measured apart at codes 2, 16 and 29
+       (tail lost after the step 4.6 to 6.5%, chop with the step on 2.9 to
+       4.2%, steering charge 0.3 to 0.4%, RAMP's own capacitance 1.1%). A
+       five-cycle trial with Crep sized from node capacitances removed it
+       (ramp gain referred to its ideal 1.2540 to 1.2580 at the five
+       corners), but it exposed the stages' excess phase (f0 1.0 to 2.7% low
+       at the ff corners) and a 3-code split at ff_hot that took the trim
+       margin with IBIAS at 110% to 0. It was not kept (see the notes on the
+       ramp shortfall and the stages' excess phase). core_trim now carries
+       the comparator on its ramp and REF sampled from bq_ladder onto Cref.
+     - Row core_f0_centred in ``signoff/core.toml`` (98.5 to 101.5 kHz):
+       98.92 to 99.98 kHz. The whole circuit's f0: 98.89 to 99.65 kHz.
+   * - DR20
+     - The comparator's offset at 3 sigma still puts one search on a rail at
+       the trim range's ends.
+     - major
+     - Not fixed. With the tail held the offset sigma is 0.597 mV (20
+       samples at tt). A 5-bit DAC with its step under 4% spans at most
+       2.24, and the codes at ss_hot with IBIAS at 90% and at the ff
+       corners with 110% leave 1 to 2 codes. offset_split stays in
+       ``signoff/pending`` with four attempts (see the note on the offset
+       split).
+     - ``make forced-offset`` at 1.79 mV (3 sigma): one search on a rail in
+       all 12 cases, f0 97.9 to 100.8 kHz (core from its schematic).
+   * - DR21
+     - Stage 2's X+ match missed its 0.5% budget, the X- row guarded a
+       figure that X- does not set, and 20 samples leave a sigma about 16%
+       uncertain.
+     - major
+     - The three match rows are judged on 60 samples of a DC bench of their
+       own (``benches/core_match.sp``). The X- row is replaced by lp_share_match,
+       X- over X+, which sets the LP gain. Stage 2's copies at 1/12 read
+       0.604% but raised Q to 1.02 at ss_hot and were taken out. Each pair
+       tail moves the ratio by 0.40%/mV against 0.05%/mV for a copy, so the
+       tails, not the mirrors, set it (see the note on the replica match).
+     - ``core_match`` over 60 samples at tt: replica 0.487%, stage 2 X+
+       0.633% (not met, listed in ``signoff/pending``), X- over X+ 0.381%.
+
 Changes to the plan
 -------------------
 
@@ -327,8 +417,8 @@ inside the plan's rule.
   waits on the ramp's reset level. Between windows it is held in the chop
   state of the second half, so that its offset turns over at the window's
   start as it does at mid-window.
-* R2 is 1.6 MOhm and C2 is 6.0 pF, for the output noise (see the note on
-  output noise).
+* R2 is 1.41 MOhm and C2 is 6.0 pF, for the output noise (see the note on
+  output noise), and R1 is 179 kOhm so that Q sits between its limits (DR17).
 * Crep and Cref are 50 x 46.8 um, 6.4% smaller than C1, which centres f0
   against the replica's gate charge (R8).
 * bq_ladder switches the replica's step input between VCM and the tap, so

@@ -8,15 +8,12 @@ the sign-off's, so they simulate bq_core extracted from its layout and the
 other blocks from their schematics. Each section names its target and the
 source of its figures, and failures are recorded as they came.
 
-The mismatch, forced-offset, crossing and forced-code records were made
-before bq_core was drawn, on its schematic with wire-load estimates of 2 to
-30 fF, and with the SAR of this revision (the replica held in its second
-chop state between windows). They have not been repeated since. The noise
-at every corner, the reset in mid-search and the drift after calibration
-were run on the drawn core, extracted, with R1 at 179.5 um and R2 at
-1413 um, but before the calibration changes that remove the replica's ramp
-shortfall and the polarity split (Crep still 6.4% under C1). Their figures
-will move with those changes.
+The crossing and forced-code records were made before bq_core was drawn,
+on its schematic with wire-load estimates of 2 to 30 fF, and have not been
+repeated since. The other records name the revision that made them. The
+mismatch run, the reset in mid-search and the drift after calibration were
+repeated on this revision (R1 at 179.5 um, R2 at 1413 um, the matched
+reference switch and the held comparator tail, Crep 6.4% under C1).
 
 Mismatch at tt
 --------------
@@ -41,42 +38,36 @@ is inside the 1% that the f0 budget gives the random terms.
 Forced offsets
 --------------
 
-``make forced-offset VOS_REP_MV=5.0 VOS_CMP_MV=2.08`` copies the netlists
-with a voltage source in series with the gates of the replica's devices on
-one input (``vos_rep``) and with the comparator's INP device (``vos_cmp``),
-and calibrates with each sign of each. 5.0 mV and 2.08 mV are three times the
-replica's offset sigma before chopping (1.67 mV, ``replica_dc``, 20 samples
-at tt) and the comparator's (0.695 mV, ``make offset-sigmas``). The make
-target stops at the first corner whose rows fail, so the three corners were
-run with the same ``signoff sim`` command side by side. The table is from
-the revision whose replica waits in its second half's chop state between
-windows.
+``make forced-offset`` copies the netlists with a voltage source in series
+with the gates of the replica's devices on one input (``vos_rep``) and with
+the comparator's INP device (``vos_cmp``), and calibrates with each sign of
+each at ss_hot with IBIAS at 90% and at ff_hot and ff_cold with 110%. The
+forced values are three times the offset sigmas that ``make offset-sigmas``
+measures with the comparator's tail held (0.597 mV for the comparator and
+1.70 mV for the replica before chopping, 20 samples at tt): 1.79 and
+5.11 mV. The configuration has no layout key, so these runs simulate
+bq_core from its schematic, with R1 at 193 um. The make target stops at the
+first corner whose rows fail, so the three corners were run with the same
+``signoff sim`` command side by side.
 
-======= ===== ======= ======== ====== ======== ======
-corner  IBIAS vos_rep vos_cmp  codes  f0 (kHz) margin
-======= ===== ======= ======== ====== ======== ======
-ss_hot  90%   -5.0 mV -2.08 mV 31, 22 97.04    0
-ss_hot  90%   +5.0 mV -2.08 mV 31, 22 97.04    0
-ss_hot  90%   -5.0 mV +2.08 mV 22, 31 97.04    0
-ss_hot  90%   +5.0 mV +2.08 mV 23, 31 97.58    0
-ff_hot  110%  -5.0 mV -2.08 mV 5, 1   100.64   1
-ff_hot  110%  +5.0 mV -2.08 mV 5, 1   100.64   1
-ff_hot  110%  -5.0 mV +2.08 mV 0, 7   101.68   0
-ff_hot  110%  +5.0 mV +2.08 mV 0, 7   101.68   0
-ff_cold 110%  -5.0 mV -2.08 mV 6, 2   100.68   2
-ff_cold 110%  +5.0 mV -2.08 mV 6, 2   100.68   2
-ff_cold 110%  -5.0 mV +2.08 mV 0, 8   100.68   0
-ff_cold 110%  +5.0 mV +2.08 mV 0, 8   100.68   0
-======= ===== ======= ======== ====== ======== ======
+======= ===== ======== ========================= ========================= ============== ======
+corner  IBIAS vos_cmp  codes, vos_rep -5.11 mV   codes, vos_rep +5.11 mV   f0 (kHz)       margin
+======= ===== ======== ========================= ========================= ============== ======
+ss_hot  90%   -1.79 mV 31, 21                    31, 20                    98.48, 97.93   0
+ss_hot  90%   +1.79 mV 22, 31                    23, 31                    98.97, 99.50   0
+ff_hot  110%  -1.79 mV 4, 0                      4, 0                      100.80, 100.80 0
+ff_hot  110%  +1.79 mV 0, 4                      0, 4                      100.80, 100.80 0
+ff_cold 110%  -1.79 mV 5, 0                      5, 0                      99.63, 99.63   0
+ff_cold 110%  +1.79 mV 0, 5                      0, 5                      99.63, 99.63   0
+======= ===== ======== ========================= ========================= ============== ======
 
-f0 stays within 94 to 106 kHz in every case (97.0 to 101.7 kHz), but one
-search reaches a rail in 8 of the 12. The replica's offset no longer moves
-the codes; before the change of chop state it moved them by up to three
-(f0 96.6 to 102.9 kHz in the same 12 cases). The comparator's offset
-splits the two searches by 8 to 9 codes and pushes one of them onto the
-rail at both ends with IBIAS at its limits. This is listed in
-``signoff/pending`` (offset_split), with the attempts in the note on the
-offset split.
+f0 stays within 94 to 106 kHz in every case (97.9 to 100.8 kHz), but one
+search reaches a rail in all 12, where 4 of the 12 kept a margin of 1 or
+more before the polarity split was removed. The replica's forced offset
+moves a code by at most 1. The comparator's offset moves each search by 4
+to 5 codes, and the nominal codes at these points leave 1 to 1.5 codes to
+the rail. This is listed in ``signoff/pending`` (offset_split), with the
+attempts in the note on the offset split.
 
 Comparator noise
 ----------------

@@ -87,6 +87,9 @@ Fix
   by phase 3). The precharge kick has a whole period to settle, and the
   comparator's output latch holds the decision.
 
+The figures in this section and the next come from the four-cycle
+sequence. The five-cycle trial is covered under its own heading below.
+
 With the matched switches alone the split at the comparator fell from
 +0.68 to -0.20 mV at tt and from +1.07 to -0.11 mV at ff_cold, but grew from
 -0.20 to -0.41 mV at ss_hot. With all three changes it is -0.20 mV at tt and
@@ -104,7 +107,7 @@ so it follows the replica's exchange at mid-window and not one switch's
 glitch. The extracted coupling of RAMP to STEP and STEP_B (2.5 and 2.2 fF)
 is not the cause (removing it moved the split by 0.003 mV).
 
-cal_ac with nominal devices on this revision (core extracted):
+cal_ac with nominal devices on the four-cycle sequence (core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +145,110 @@ alone (the comparator and the SAR as before) the same runs gave 99.35 to
 at ss_hot, so the switch change leaves f0 in place. Holding the comparator's tail moved f0 down by 0.8% at
 tt and 2.1% at ff_cold, because the drift that it removes had lifted REF
 ahead of the ramp in both polarities. Crep's centring has to take this in.
+
+Five-cycle trial
+----------------
+
+In the five-cycle trial the output steering follows the ramp reset, so the
+replica's output node joins RAMP when the reset opens (E0) and stays on it
+to the reset at E4. With the matched switches, the held tail and the new
+sequence, cal_ac (core extracted, nominal devices) gives codes 12 and 13 at
+tt, 3 and 6 at ff_hot and 24 and 23 at ss_hot. With IBIAS at 110% ff_hot
+gives 0 and 3, so its trim margin is 0.
+
+The terms were separated in the whole circuit (core extracted, the other
+blocks from their schematics) driven at its SAR pins by PWL sources with
+the five-cycle sequence, two trials in each polarity at a fixed code (12 at
+tt, 4 at ff_hot, 24 at ss_hot), with a tolerance of 1e-4. Figures are in
+mV from the second trial of each polarity, read just before the strobe
+(E3). A's and B's excess is how far the ramp has passed REF in its own
+direction. The ramp's end is taken against the reset level plus 1.257 times
+the step, in the ramp's direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term (A, B)
+     - tt
+     - ff_hot
+     - ss_hot
+   * - excess at the comparator
+     - -0.305, -0.750
+     - +0.330, -1.036
+     - -0.021, +0.365
+   * - A's excess less B's
+     - +0.445
+     - +1.366
+     - -0.387
+   * - REF against its tap (the same from the opening to the strobe)
+     - -0.298, -0.329
+     - -0.437, -0.483
+     - -0.158, -0.185
+   * - ramp's end against its ideal
+     - -0.600, -0.418
+     - -0.104, -0.550
+     - -0.175, +0.552
+   * - RAMP at the strobe without the step, against its reset level
+     - -0.067, -0.136
+     - +0.233, +0.164
+     - -0.332, -0.397
+   * - RAMP without the step, output steering held on RS (MRS alone)
+     - -0.339, -0.281
+     - -0.495, -0.415
+     - -0.190, -0.149
+
+The ladder's taps contribute nothing (T2 lies within 0.003 mV of VCM less
+1.257 times the step), and the step itself contributes 0.05 mV at ff_hot
+(the ramp's end with the step less that without it is -0.34 mV in A and
+-0.39 mV in B). The split is there without the step, so it is not the gate
+charge of the step's edges. The strobe lowers RAMP and REF alike by 28 mV (tt)
+to 35 mV (ff_hot), and the comparator's output at E4 agrees with the sign of
+the excess just before the strobe in every trial, so the ramp's integration
+from E3 to E4 does not enter.
+
+MRS alone still matches the REF switch (-0.455 against -0.477 mV at ff_hot,
+the mean of the two polarities). What no longer matches is the replica's
+share of RAMP, which now reaches the ramp for three periods. Averaged over
+the polarities it is +0.21 mV at tt, +0.65 mV at ff_hot and -0.20 mV at
+ss_hot, and it is the whole split. At ff_hot it holds two parts:
+
+- The steering's charge at E0 (MO turning on, MH turning off), +0.24 mV in
+  A and +0.23 mV in B at ff_hot. This was read with chop and swap held and
+  no step, against the run with the steering held on RS.
+- The replica's output current with no input, which the chop does not
+  cancel. An operating point of the extracted core with RAMP held at 0.9 V
+  and the replica's bias near mid-scale from a bench source gives 0.43 and 0.64 nA in the two chop states at ff_hot (0.11 and 0.14 nA
+  at tt, -0.12 and -0.21 nA at ss_hot). It falls by about 1 nA per volt of
+  RAMP and would be zero near the mirror's diode node (1.30 V at ff_hot,
+  1.01 V at tt, 0.79 V at ss_hot), so it is the output resistance of the
+  replica's cascoded mirror (about 1 GOhm) with RAMP 0.4 V below the
+  diode at ff_hot. Over the three periods it moves RAMP by +0.3 mV at
+  ff_hot, in the same direction in both polarities.
+
+The chop's turnover at E1.5 kicks RAMP by -0.98 mV in A and +0.67 mV in B
+at ff_hot (step off), mostly in each polarity's own direction, so it moves
+the mean. The part common to both polarities, -0.16 mV, lowers the split a
+little. The turnover at E0 could not be read apart from the steering's
+charge.
+
+A dummy of the steering on REF (the same 1 um switches between REF and SEL
+on SMP and SMP_B) was tried. It raised REF by 0.32 mV at ff_hot and cut the
+split at the comparator to +0.707 mV at ff_hot and -0.017 mV at tt. cal_ac
+then gave 3 and 5 at ff_hot (1 and 2 at 110%, 7 and 8 at 90%), but 24 and 22
+at ss_hot (29 and 27 at 90%, 19 and 18 at 110%), because the output
+resistance term changes sign with the supply. cmp_pol, which holds the
+replica off, cannot carry the steering's charge: connecting the steering
+to RAMP there adds the off replica's output and moved the ramp's start by
+1.1 mV at tt, and the ff_hot run made no measurement. The dummy was taken
+out.
+
+The five-cycle trial was not kept (see the note on the ramp shortfall), so
+this revision runs the four-cycle sequence with the matched switches and the
+held comparator tail. The split that is left in the five-cycle trial is the
+replica's output current with no input. It can only be removed in the replica, for example
+by biasing its output cascode so that the mirror's diode node sits near
+RAMP's level, or by raising the replica's output resistance. Neither is in
+the ramp reset, the sample switches, the ladder or the sequence.
 
 cmp_pol
 -------

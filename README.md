@@ -64,20 +64,22 @@ uncalibrated spread, the area and the main curves.
 
 | figure | limit | source | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| f0 (kHz) | 94 to 106 | extracted | 100.04 | 100.34 | 100.18 | 99.98 | 101.26 |
-| Q | 0.50 to 0.95 | extracted | 0.744 | 0.900 | 0.620 | 0.941 | 0.596 |
-| THD at LPO, 50 mVpp (%) | at most 2 | extracted | 0.0053 | 0.0052 | 0.0078 | 0.0097 | 0.0056 |
+| f0 (kHz) | 94 to 106 | extracted | 99.13 | 99.65 | 98.95 | 99.37 | 98.89 |
+| Q | 0.50 to 0.95 | extracted | 0.683 | 0.827 | 0.569 | 0.865 | 0.541 |
+| THD at LPO, 50 mVpp (%) | at most 2 | extracted | 0.0052 | 0.0051 | 0.0077 | 0.0094 | 0.0055 |
 | calibration (cycles) | at most 64 | extracted | 44 | 44 | 44 | 44 | 44 |
-| trim margin (LSB) | at least 1 | extracted | 13 | 7 | 4 | 7 | 6 |
-| supply current (uA) | at most 16 | extracted | 7.20 |  |  |  |  |
-| LPO noise, .noise estimate (uVrms) | at most 250 | extracted | 238.4 |  |  |  |  |
-| rejection, 10 kHz over 1 MHz (dB) | at least 30 | extracted | 37.83 |  |  |  |  |
-| model f0 against transistors (%) | at most 3 | model | 0.59 | 0.19 | 0.30 | 0.24 | 0.96 |
+| trim margin (LSB) | at least 1 | extracted | 13 | 7 | 5 | 7 | 6 |
+| supply current (uA) | at most 16 | extracted | 7.16 |  |  |  |  |
+| LPO noise, .noise estimate (uVrms) | at most 250 | extracted | 237.7 |  |  |  |  |
+| rejection, 10 kHz over 1 MHz (dB) | at least 30 | extracted | 36.84 |  |  |  |  |
+| model f0 against transistors (%) | at most 3 | model | 0.23 | 0.13 | 0.40 | 0.18 | 1.17 |
 | buffer phase margin (deg) | at least 45 | schematic | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
-| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | extracted | -2.43 | -1.16 | -3.35 | -0.89 | -3.43 |
-| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | extracted | -80.13 | -81.20 | -78.43 | -81.86 | -77.24 |
+| Q, distance from the nearer limit (%) | at least 5 | extracted | 36.7 | 14.9 | 13.9 | 9.8 | 8.1 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | extracted | -2.98 | -1.80 | -3.81 | -1.53 | -4.00 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | extracted | -79.87 | -81.12 | -77.93 | -81.74 | -77.12 |
 | replica linearity | at least 0.99 | schematic | 0.997 | 0.996 | 0.998 | 0.998 | 0.996 |
-| comparator threshold, A less B (mV) | -0.1 to 0.1 | schematic | -0.0143 | -0.0164 | -0.0121 | -0.0167 | -0.0121 |
+| sampling error that splits the searches (mV) | -0.1 to 0.1 | schematic | -0.0073 | -0.0005 | -0.0224 | 0.0008 | -0.0210 |
+| comparator threshold, A less B, at the taps (mV) | -0.1 to 0.1 | schematic | 0.104, not met | 0.062 | 0.149, not met | 0.085 | 0.137, not met |
 | DAC span | at least 2.1 | schematic | 2.18 | 2.17 | 2.19 | 2.17 | 2.19 |
 | largest DAC step (%) | at most 4 | schematic | 3.79 | 3.78 | 3.82 | 3.78 | 3.82 |
 | output resistance at BP (MOhm) | at least 40 | schematic | 811.6 | 799.8 | 777.6 | 677.5 | 801.6 |
@@ -91,34 +93,41 @@ corners or under mismatch:
 
 | figure | limit | source | result |
 |---|---|---|---|
-| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | extracted | 99.30 to 101.11, sigma 0.53% |
-| f0 and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, at least 1 LSB | extracted | 99.72 to 101.45 kHz, 1 to 8 LSB |
-| trim margin with IBIAS at 90%, ss_hot and ss_cold (LSB) | at least 1 | extracted | 2 and 2 (f0 99.55 and 100.42 kHz) |
-| trim margin with IBIAS at 110%, ff_hot and ff_cold (LSB) | at least 1 | extracted | 1 and 3 (f0 99.71 and 101.07 kHz) |
-| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | extracted | -0.0079 to -0.0067 |
-| replica gm over stage 1, sigma of 20 samples at tt (%) | at most 0.5 | schematic | 0.409 |
-| stage 2 X+ gm over stage 1, sigma (%) | at most 0.5 | schematic | 0.639, not met |
-| stage 2 X- gm over stage 1, sigma (%) | at most 0.5 | schematic | 0.511, not met |
+| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | extracted | 98.56 to 100.23, sigma 0.51% |
+| f0, Q and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, 0.50 to 0.95, at least 1 LSB | extracted | 99.04 to 100.12 kHz, Q 0.539 to 0.874, 1 to 8 LSB |
+| trim margin with IBIAS at 90%, ss_hot and ss_cold (LSB) | at least 1 | extracted | 2 and 1 (f0 99.45 and 100.32 kHz) |
+| trim margin with IBIAS at 110%, ff_hot and ff_cold (LSB) | at least 1 | extracted | 2 and 3 (f0 98.38 and 98.49 kHz) |
+| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | extracted | -0.0082 to -0.0071 |
+| replica gm over stage 1, sigma of 60 samples at tt (%) | at most 0.5 | schematic | 0.487 |
+| stage 2 X+ gm over stage 1, sigma of 60 samples (%) | at most 0.5 | schematic | 0.633, not met |
+| stage 2 X- gm over X+, which sets the LP gain, sigma of 60 samples (%) | at most 0.5 | schematic | 0.381 |
 | SAR bench: failures, and unknown outputs after reset | 0 and 0 | logic | 0 and 0 |
-| SAR setup and hold slack, slow and fast corners, 5% derate (ns) | at least 0 | logic | 296.67 and 0.240 |
+| SAR setup and hold slack, slow and fast corners, 5% derate (ns) | at least 0 | logic | 296.43 and 0.145 |
 | SAR routing and antenna violations | 0 | logic | 0 |
 
-The two stage 2 gm-match rows are not met on this draw and stand in
-`signoff/pending`. The three match rows (replica, stage 2 X+ and X-) sit
-at the 0.5% budget: the DAC's unit moved from IBIAS/40 to IBIAS/39, which
-renumbered its devices and so redrew every sample under the same seeds,
-and the replica's row went from 0.567% to 0.409% while stage 2's went from
-0.487% and 0.478% to 0.639% and 0.511% (see
-`doc/failures/bq_core-replica-match.rst` and
-`doc/failures/bq_dac-trim-range-ss-cold.rst`). The stretch
-rows are met on this run (f0 within 3% at every corner, supply current
-under 8 uA at tt). The comparator's offset, forced to 3 sigma, still pushes
-one search onto a rail at the ends of the trim range, which is listed in
-`signoff/pending` with its three attempts (see
-`doc/failures/calibration-offset-split.rst`). Runs outside CI (mismatch,
-forced offsets and codes, the crossings of the ranges, the comparator's
-noise, the uncalibrated spread and the records on the model) are in
-`doc/runs_outside_ci.rst`.
+Two rows are not met and stand in `signoff/pending`. Stage 2's X+ match
+is 0.633% over 60 samples of the DC match bench: its pair tails, not its
+mirrors, set it (see `doc/failures/bq_core-replica-match.rst`). The
+comparator's threshold referred to the ladder taps differs between the
+polarities by up to 0.149 mV, because each switch that ends a sample takes
+a little more charge at the tap's level than at VCM's (see
+`doc/failures/calibration-polarity-split.rst`). The stretch rows are met
+on this run (f0 within 3% at every corner, supply current under 8 uA at
+tt). The comparator's offset, forced to 3 sigma, still pushes one search
+onto a rail at the ends of the trim range, which is listed in
+`signoff/pending` with its four attempts (see
+`doc/failures/calibration-offset-split.rst`).
+
+f0 is still centred by balance. Crep is 6.4% smaller than C1 to offset the
+replica's ramp shortfall, which was measured apart and removed in a
+five-cycle trial that was not kept, because it exposed the stages' excess
+phase at the ff corners and a polarity split that took a trim margin to 0
+(see `doc/failures/calibration-ramp-shortfall.rst` and
+`doc/failures/calibration-stage-excess-phase.rst`). Runs outside CI
+(mismatch, forced offsets and codes, the crossings of the ranges, a reset
+in each polarity's search, the drift after calibration, the noise at every
+corner, the comparator's noise, the uncalibrated spread and the records on
+the model) are in `doc/runs_outside_ci.rst`.
 
 ## The model
 
@@ -162,11 +171,16 @@ mirror loads are in common centroid too. Stage 1 and the replica sit at one
 end of every band, so that their internal nodes stay short: their charge
 moves onto the ramp at every chop (see
 `doc/failures/bq_core-layout-chop-charge.rst`). `signoff run signoff/core.toml`
-checks it alone, extracted with capacitance only:
+checks it alone, extracted with capacitance only. Its trim bench
+(`core_trim`) runs the SAR's trial in both polarities with the comparator on
+the ramp and REF sampled from bq_ladder onto Cref, as the whole circuit
+does, and bisects the tail current until the mean of the two polarities'
+misses at the strobe is zero. The project row core_f0_centred holds its f0
+to 98.5 to 101.5 kHz beside the specification's 94 to 106 kHz:
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| core f0 after the replica trim (kHz) | 94 to 106 | 97.9 | 98.54 | 97.55 | 97.94 | 97.84 |
+| core f0 after the replica trim (kHz) | 94 to 106, and 98.5 to 101.5 | 99.41 | 99.98 | 98.92 | 99.43 | 99.37 |
 
 | figure | value |
 |---|---|
@@ -175,16 +189,12 @@ checks it alone, extracted with capacitance only:
 | area (bq_core.area_um2) | 14,217 um2 (195 x 73 um) |
 | wiring capacitance (bq_core.wiring_fF) | 1,209 fF |
 | planted layout fault (a via3 without its cut) | caught by LVS |
+| Magic's GDS output | three "parent and child disagree on CIF" messages on layer RPM, harmless (see `doc/failures/bq_core-layout-chop-charge.rst`) |
 
 These figures come from the extracted layout, in one run of `signoff run
 signoff/core.toml` by `bash .ci/run` in a clean clone of this revision.
-The core's f0 sits about 2% under the whole circuit's. At the code that
-the whole circuit calibrates to at tt (14 with the half cell), replica_chop
-gives a ramp gain of 1.290 rather than the 1.257 that core_trim trims to, so
-the two trims end at different points (DAC unit at IBIAS/40). Neither bench has the comparator on
-the ramp. The model bench measures 96 fF on the ramp with bq_core and the
-comparator together at tt (2% of Crep), which is a likely share of the
-difference, but the core's own part of it has not been measured apart.
+The core's f0 now lies within 0.7% of the whole circuit's at every corner
+(99.13 kHz against 99.41 at tt).
 
 ![bq_core layout](doc/figures/bq_core_layout.png)
 
@@ -202,7 +212,7 @@ yet, stands in `signoff/pending` with its reason.
 | top level (SPICE) | `spice/bunting_biquad.spice` |
 | SAR logic | `rtl/bunting_sar.sv`, with `rtl/bunting_sar_cosim.sv` for d_cosim |
 | whole-circuit testbenches | `benches/biquad_*.sp` and their includes, run and measured by `bunting/benches/` |
-| block testbenches | `benches/core_gm.sp`, `replica_dc.sp`, `replica_chop.sp`, `cmp_pol.sp`, `cmp_noise.sp`, `core_trim.sp`; `fsf_stab` and `core_trim` in `bunting/benches/` |
+| block testbenches | `benches/core_gm.sp`, `core_match.sp`, `replica_dc.sp`, `replica_chop.sp`, `cmp_pol.sp`, `cmp_noise.sp`, `core_trim.sp`; `fsf_stab` and `core_trim` in `bunting/benches/` |
 | measurements | `bunting/measure.py`, `bunting/cmp_noise.py`, `offline/summary.py`, tested in `tests/` |
 | layout of the core (Magic Tcl) | `layout/bq_core.tcl`; picture by `layout/plot_layout.py` |
 | Verilog-A model | `model/bunting_model.va`, fitted and compared by `bunting/benches/model.py` with `benches/model_*.sp` and `bunting/model_fit.py` |
@@ -276,6 +286,8 @@ The two sign-offs take about 22 minutes on 8 cores, and `bash .ci/run` about 23.
 | `make crossings` | runs each block's bench at the crossings of the specification's ranges |
 | `make cmp-noise` | measures the comparator's input-referred noise from an S-curve |
 | `make offset-sigmas` | measures the comparator's and the replica's offset sigmas over 20 samples |
+| `make cal-reset RESET_CORNER=tt` | calibrates with RST_N pulsed low in the middle of each polarity's search, beside an uninterrupted run, and compares the codes and cycles |
+| `make drift DRIFT_CORNERS=tt` | calibrates, holds the code, and reads f0 and Q at both temperature ends and both supply ends |
 | `make model-thd` | THD at the model's LP output against input amplitude, every corner |
 | `make model-ibias` | the model's calibration with IBIAS from 90% to 110%, every corner |
 | `make uncal-spread` | f0 at the SAR's reset code at every corner and over 20 mismatch samples |
