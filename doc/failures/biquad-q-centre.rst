@@ -79,3 +79,10 @@ The other three corners of the model were not run.
 The sign-off now holds Q 5% inside the window at every corner
 (``q_centred``) and within 0.50 to 0.95 over the 5-sample mismatch sets at
 ss_hot and ff_cold (``q_mismatch_ends``, the samples of ``f0_mismatch_ends``).
+
+The runs above were made before the reference switch was matched to the
+ramp reset switch and the comparator's tail was held while it precharges,
+which lowered f0 by up to 1.2% and Q with it. On this revision ``signoff
+run signoff/biquad.toml`` gives Q of 0.541 (ff_cold) to 0.865 (ss_hot),
+8.1 to 36.7% inside the nearer limit, 0.539 to 0.874 over the 5-sample
+mismatch sets, and 237.7 uVrms of noise at tt.
