@@ -143,6 +143,30 @@ SAR setup and hold slack, slow and fast corners (ns)  at least 0    logic      2
 SAR routing and antenna violations                    0             logic      0
 ====================================================  ============  =========  =================================
 
+Drift after calibration
+-----------------------
+
+The calibration runs once after reset, and the code is then held. With the
+code held, f0 follows the temperature and the supply. The table gives f0
+(kHz) of a part calibrated at each corner and run at the ends of the
+ranges (``make drift``, extracted, nominal devices, IBIAS following its
+PTAT law).
+
+============ ======= ======= ======= ======= =======
+run at       tt      ss_cold ff_hot  ss_hot  ff_cold
+============ ======= ======= ======= ======= =======
+calibrated   99.13   99.65   98.95   99.37   98.89
+0 C, 1.62 V  97.97   99.65   95.35   99.65   97.46
+0 C, 1.98 V  99.33   101.00  96.74   101.00  98.89
+85 C, 1.62 V 99.29   99.37   97.89   99.37   99.93
+85 C, 1.98 V 100.33  100.47  98.95   100.47  101.02
+============ ======= ======= ======= ======= =======
+
+The largest change is -3.6%, for a part calibrated at ff_hot and run at
+0 C and 1.62 V. Q stays within 0.524 to 0.870. Where the drift matters, you
+can calibrate again by pulsing RST_N low, which restarts the search from
+the top.
+
 Uncalibrated spread
 -------------------
 

@@ -277,15 +277,16 @@ with DONE still low, then compares both searches' codes, the final code and
 the half bit with the run without the reset, and counts the cycles from the
 last release to DONE. ``RESET_CORNER`` selects the corner (tt by default).
 
-The table is from ``signoff sim offline/reset.toml cal_reset --corner tt
---samples 0 -j 1`` (the target's command), core extracted.
+The table is from ``make cal-reset RESET_CORNER=tt`` on this revision,
+core extracted. The same run on the revision before the reference switch
+was matched gave codes 13 and 14, final code 14 with half 0, in all three.
 
 =================== ====== ====== ================= ======
 run                 code A code B final code, half  cycles
 =================== ====== ====== ================= ======
-no reset            13     14     14, 0             44
-reset in A's search 13     14     14, 0             44
-reset in B's search 13     14     14, 0             44
+no reset            13     13     13, 1             44
+reset in A's search 13     13     13, 1             44
+reset in B's search 13     13     13, 1             44
 =================== ====== ====== ================= ======
 
 Both interrupted calibrations restart on the release, take the same 44
@@ -305,22 +306,25 @@ itself. The configuration's limits (94 to 106 kHz, 0.50 to 0.95, and 6% of
 change) apply the specification's windows to a held code, which the
 specification itself does not ask for.
 
-The table is from ``signoff sim offline/drift.toml cal_drift --corner ss_hot``
-and ``--corner ff_cold`` (each ``--samples 0 -j 1``), core extracted. The
-code was 24 and 23 at ss_hot and 6 and 8 at ff_cold.
+The table is from ``make drift`` (all five corners) on this revision, core
+extracted. Each column is a corner that the part was calibrated at, and each
+line an end of temperature and supply that it then runs at with the code
+held. The change from the calibrated f0 is in parentheses.
 
-============ ================ ============ ================= =============
-held code at f0, ss_hot (kHz) Q, ss_hot    f0, ff_cold (kHz) Q, ff_cold
-============ ================ ============ ================= =============
-the corner   99.88            0.870        101.00            0.552
-0 C, 1.62 V  100.24 (+0.36%)  0.832        99.54 (-1.45%)    0.546
-0 C, 1.98 V  101.60 (+1.73%)  0.839        101.00 (0%)       0.552
-85 C, 1.62 V 99.88 (0%)       0.870        101.92 (+0.91%)   0.588
-85 C, 1.98 V 101.00 (+1.12%)  0.874        103.05 (+2.02%)   0.592
-============ ================ ============ ================= =============
+============ ================ ================ ================ ================ ================
+held code at tt               ss_cold          ff_hot           ss_hot           ff_cold
+============ ================ ================ ================ ================ ================
+calibrated   99.13, Q 0.683   99.65, Q 0.827   98.95, Q 0.569   99.37, Q 0.865   98.89, Q 0.541
+0 C, 1.62 V  97.97 (-1.17%)   99.65 (0%)       95.35 (-3.64%)   99.65 (+0.29%)   97.46 (-1.44%)
+0 C, 1.98 V  99.33 (+0.20%)   101.00 (+1.35%)  96.74 (-2.24%)   101.00 (+1.64%)  98.89 (0%)
+85 C, 1.62 V 99.29 (+0.16%)   99.37 (-0.28%)   97.89 (-1.07%)   99.37 (0%)       99.93 (+1.05%)
+85 C, 1.98 V 100.33 (+1.21%)  100.47 (+0.82%)  98.95 (0%)       100.47 (+1.11%)  101.02 (+2.16%)
+============ ================ ================ ================ ================ ================
 
-f0 rises with the supply at both corners (+1.1 to +1.5% from 1.62 to
-1.98 V). From 0 to 85 C it rises by 2.0 to 2.4% at ff and falls by 0.4 to
-0.6% at ss. The largest change is
-+2.0%, for a part calibrated at ff_cold and run at 85 C and 1.98 V, and Q
-stays within 0.546 to 0.874. tt, ss_cold and ff_hot have not been run.
+f0 is in kHz. f0 rises with the supply at every corner (+1.0 to +1.6% from
+1.62 to 1.98 V) and falls with temperature at ff (a part calibrated hot
+and run cold) and rises at tt. The largest change is -3.64%, for a part
+calibrated at ff_hot and run at 0 C and 1.62 V (95.35 kHz), and Q stays
+within 0.524 to 0.870. Every point stays inside the specification's 94 to
+106 kHz, which the specification asks of a calibrated part at its own
+corner only.
