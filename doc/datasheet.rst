@@ -251,14 +251,14 @@ estimates.
 block                                       count  area each (um2)  source
 ==========================================  =====  ===============  ========
 bq_core                                     1      14,217           core
-top level (C1, C2, C3, Crep, Cref, R1, R2)  1      16,116           estimate
-bq_ladder                                   1      5,043            estimate
+top level (C1, C2, C3, Crep, Cref, R1, R2)  1      15,874           estimate
+bq_ladder                                   1      5,062            estimate
 bq_fsf                                      1      2,951            estimate
 bq_dac                                      1      2,083            estimate
-bq_cmp                                      1      694              estimate
+bq_cmp                                      1      695              estimate
 bq_drv                                      16     10               estimate
 SAR logic                                   1      6,400            logic
-total                                              about 47,700     estimate
+total                                              about 47,400     estimate
 ==========================================  =====  ===============  ========
 
 The top level's five MIM capacitors take 12,680 um2 of plate. The SAR
