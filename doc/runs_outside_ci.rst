@@ -19,21 +19,27 @@ Mismatch at tt
 --------------
 
 ``make mismatch60`` calibrates 60 fixed-seed mismatch samples at tt (seeds 1
-to 60, the first 20 being CI's) and reads f0 at the frozen code.
+to 60, the first 20 being CI's) and reads f0 at the frozen code. The table
+is from this revision, core extracted.
 
-============================================ ===================
+============================================ ====================
 figure                                       value
-============================================ ===================
-f0, lowest and highest                       99.16 and 101.9 kHz
-f0, mean                                     100.4 kHz
-f0, sigma                                    0.61%
-polarity A code, range                       8 to 17
-polarity B code, range                       10 to 18
-largest draw difference of the two processes 0.0016 mV
-============================================ ===================
+============================================ ====================
+f0, lowest and highest                       97.79 and 101.1 kHz
+f0, mean                                     99.30 kHz
+f0, sigma                                    0.62%
+polarity A code, range                       8 to 18
+polarity B code, range                       9 to 17
+largest draw difference of the two processes 0.0090 mV
+============================================ ====================
 
 Every sample lies inside the specification's 94 to 106 kHz, and the sigma
-is inside the 1% that the f0 budget gives the random terms.
+is inside the 1% that the f0 budget gives the random terms. The mean sits
+0.7% under 100 kHz, as the whole circuit does with nominal devices at tt
+(99.13 kHz), because Crep's empirical centring no longer balances the
+replica's shortfall once the comparator's tail is held (see the note on the
+ramp shortfall). The same run on the schematic core before it was drawn
+gave 99.16 to 101.9 kHz, mean 100.4 kHz and sigma 0.61%.
 
 Forced offsets
 --------------
