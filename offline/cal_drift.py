@@ -38,11 +38,9 @@ def drift_pct(value, reference):
 def held_ac(folder, header_text, netlist, code, half):
     """Run biquad_ac.sp at a held code under a header of its own, and return f0 in Hz and Q."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header_text)
-    cells = folder / "cells.spice"
-    if cells.is_symlink() or cells.exists():
-        cells.unlink()
-    cells.symlink_to(Path(netlist).resolve())
+    corner_header = folder / "corner.spice"
+    corner_header.write_text(header_text)
+    harness.place(folder, corner_header, netlist)
     harness.frozen("biquad_ac.sp", folder, "ac", code, half)
     _, f0, q, _ = cal_ac.pole_pair(folder / "ac.txt")
     return f0, q
