@@ -263,7 +263,7 @@ To run the tests and the sign-off on a machine that is set up:
     make check
 
 The two sign-offs take about 26 minutes on 8 cores, and `bash .ci/run` in a
-fresh clone with an empty HOME took 26 minutes 18 seconds on this revision.
+fresh clone with an empty HOME took 24 minutes 50 seconds.
 
 ## Make targets
 
