@@ -50,19 +50,19 @@ seeds 1 to 20.
 Ports
 -----
 
-========  =========  ====================================================
+========  =========  ===================================================================================================================
 port      direction  function
-========  =========  ====================================================
+========  =========  ===================================================================================================================
 VDD, VSS  supply     1.62 to 1.98 V
 VIN       input      filter input at VCM, DC-coupled to LPO through R2
 VCM       input      0.9 V common mode and calibration reference
 IBIAS     input      0.5 uA at 27 C, proportional to absolute temperature
 CLK       input      1 MHz calibration clock
-RST_N     input      a calibration starts when it is released
+RST_N     input      held low while VDD ramps and for at least 5 us after VDD and IBIAS are up; a calibration starts when it is released
 LPO       output     buffered low-pass output, about VCM minus one Vgs
 BPO, HPO  output     unbuffered band-pass and high-pass nodes
 DONE      output     high once the calibration has finished
-========  =========  ====================================================
+========  =========  ===================================================================================================================
 
 BPO and HPO are the filter's own high-impedance nodes, so any load on them
 detunes the filter. The SAR logic (``rtl/bunting_sar.sv``) connects to the
@@ -82,6 +82,7 @@ VCM          0.9 V through 1 kOhm
 CLK          1 MHz, 5 ns edges, 100 Ohm source
 input        50 mVpp at VCM
 LPO load     2 pF
+RST_N        low until at least 5 us after VDD and IBIAS are up
 ===========  ==================================================
 
 Characteristics

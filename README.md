@@ -232,7 +232,7 @@ yet, stands in `signoff/pending` with its reason.
 | VCM | input | 0.9 V common mode and calibration reference |
 | IBIAS | input | 0.5 uA at 27 C, proportional to absolute temperature |
 | CLK | input | 1 MHz calibration clock |
-| RST_N | input | a calibration starts when it is released |
+| RST_N | input | held low while VDD ramps and for at least 5 us after VDD and IBIAS are up; a calibration starts when it is released |
 | LPO | output | buffered low-pass output, about VCM minus one Vgs, for a 2 pF load |
 | BPO, HPO | output | unbuffered band-pass and high-pass nodes; any load detunes the filter |
 | DONE | output | high once the calibration has finished |
@@ -240,6 +240,8 @@ yet, stands in `signoff/pending` with its reason.
 
 The calibration takes 44 clock cycles after RST_N rises: two to settle the
 bias, ten trials of four cycles, and two to apply the mean and power down.
+The IP has no power-on reset. An earlier release after a fast supply ramp
+fails at the ff corners, because the bias has not settled.
 
 ## Getting started
 
