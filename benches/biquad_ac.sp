@@ -25,10 +25,11 @@ let hp_offset = v(hpo) - v(vcm)
 echo RESULT hp_offset $&hp_offset
 echo RESULT ibias_scale $&ibias_scale
 
-* pole pair at BP, LPO beside it
+* pole pair at BP and HP, LPO beside them
 ac dec 40 100 2meg
 let bp = v(bpo) / v(vin)
 let lpo_gain = v(lpo) / v(vin)
-wrdata ac.txt real(bp) imag(bp) real(lpo_gain) imag(lpo_gain)
+let hp = v(hpo) / v(vin)
+wrdata ac.txt real(bp) imag(bp) real(lpo_gain) imag(lpo_gain) real(hp) imag(hp)
 .endc
 .end

@@ -25,10 +25,11 @@ op
 let hp_offset = v(hpo) - v(vcm)
 echo RESULT hp_offset $&hp_offset
 
-* pole pair at BP, LP beside it
+* pole pair at BP and HP, LP beside them
 ac dec 40 100 2meg
 let bp = v(bpo) / v(vin)
 let lp_gain = v(lpo) / v(vin)
-wrdata model_ac.txt real(bp) imag(bp) real(lp_gain) imag(lp_gain)
+let hp = v(hpo) / v(vin)
+wrdata model_ac.txt real(bp) imag(bp) real(lp_gain) imag(lp_gain) real(hp) imag(hp)
 .endc
 .end

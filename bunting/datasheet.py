@@ -164,8 +164,8 @@ def nv_density(density):
 
 
 def lpo_gain_db(ac):
-    """LPO gain in dB from a biquad_ac.sp ac.txt table (freq, re bp, freq, im bp, freq, re lpo, freq, im lpo)."""
-    freq, _, lpo = ac_columns(ac)
+    """LPO gain in dB from a biquad_ac.sp ac.txt table (BP, LPO and HP, each real and imaginary beside its frequency)."""
+    freq, _, lpo, _ = ac_columns(ac)
     magnitude = np.abs(lpo)
     if np.any(magnitude <= 0):
         raise MeasurementError("zero LPO gain in the table")
@@ -246,7 +246,7 @@ def plot_lpo_response(runs_dir, out):
     for corner in CORNERS:
         run = table[corner]
         _check_extracted(run)
-        freq, gain = lpo_gain_db(read_table(run.folder / "ac.txt", 4))
+        freq, gain = lpo_gain_db(read_table(run.folder / "ac.txt", 6))
         band = (freq >= 100) & (freq <= 2e6)
         figures = run.figures
         axes.semilogx(freq[band], gain[band], lw=1.2, color=COLOURS[corner],

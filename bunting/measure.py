@@ -102,6 +102,116 @@ def fit_pole_pair(freq, response, fmin, fmax, iterations=20):
     return float(w0 / (2 * np.pi)), float(np.sqrt(a0) / a1)
 
 
+def fit_common_poles(freq, responses, fmin, fmax, order, iterations=30):
+    """Fit responses that share one denominator of the given order.
+
+    Returns its poles, each response's zeros (both in rad/s) and the largest
+    relative error of the fit.
+
+    Sanathanan-Koerner iteration on the band fmin..fmax, each response
+    weighted by its own magnitude so that every one counts alike, with s
+    scaled to the band's geometric centre for conditioning.
+    """
+    if not responses:
+        raise MeasurementError("no responses to fit")
+    responses = [np.asarray(response, dtype=complex) for response in responses]
+    freq, *_ = _arrays(freq, *[np.abs(response) for response in responses])
+    if order < 2:
+        raise MeasurementError(f"order {order} cannot hold a pole pair")
+    band = (freq >= fmin) & (freq <= fmax)
+    if np.count_nonzero(band) < 2 * order + 2:
+        raise MeasurementError("too few points in the fit band for the order")
+    scale = 2 * np.pi * np.sqrt(fmin * fmax)
+    s = 2j * np.pi * freq[band] / scale
+    powers = s[:, None] ** np.arange(order + 1)
+    shares = [response[band] for response in responses]
+    if any(np.any(np.abs(h) == 0) for h in shares):
+        raise MeasurementError("zero response in the fit band")
+
+    count = len(shares)
+    unknowns = order + count * (order + 1)
+    denominator = np.ones_like(s)
+    for _ in range(iterations):
+        # unknowns: a0..a(n-1) of the monic denominator, then each numerator's b0..bn
+        rows, targets = [], []
+        for k, h in enumerate(shares):
+            weight = 1 / (np.abs(denominator) * np.abs(h))
+            block = np.zeros((s.size, unknowns), dtype=complex)
+            block[:, :order] = h[:, None] * powers[:, :order]
+            start = order + k * (order + 1)
+            block[:, start:start + order + 1] = -powers
+            rows.append(block * weight[:, None])
+            targets.append(-h * powers[:, order] * weight)
+        matrix = np.concatenate(rows)
+        vector = np.concatenate(targets)
+        solution, *_ = np.linalg.lstsq(np.concatenate([matrix.real, matrix.imag]),
+                                       np.concatenate([vector.real, vector.imag]), rcond=None)
+        coefficients = np.append(solution[:order], 1.0)
+        denominator = powers @ coefficients
+        if not np.all(np.abs(denominator) > 0):
+            raise MeasurementError("fit denominator vanished")
+
+    error = 0.0
+    zeros = []
+    for k, h in enumerate(shares):
+        numerator = solution[order + k * (order + 1):order + (k + 1) * (order + 1)]
+        error = max(error, float(np.max(np.abs((powers @ numerator) / denominator / h - 1))))
+        zeros.append(np.roots(np.trim_zeros(numerator[::-1], "f")) * scale)
+    return np.roots(coefficients[::-1]) * scale, zeros, error
+
+
+def fit_pole_pair_common(freq, responses, fmin, fmax, near_hz, tolerance=1e-3, orders=range(2, 7)):
+    """f0 and Q of the pole pair nearest near_hz that responses sharing one denominator hold.
+
+    The order rises until the fit meets the tolerance, because an order above
+    that which the responses need leaves free poles that cancel zeros and can
+    fall near the pair. Returns f0, Q and the order.
+    """
+    errors = []
+    for order in orders:
+        poles, zeros, error = fit_common_poles(freq, responses, fmin, fmax, order)
+        errors.append(f"{error:.2g} at order {order}")
+        if error <= tolerance:
+            f0, q = dominant_pair(poles, near_hz, zeros)
+            return f0, q, order
+    raise MeasurementError(f"no fit within {tolerance:g}: {', '.join(errors)}")
+
+
+def dominant_pair(poles, near_hz, zeros=(), apart=3.0, doublet=0.05):
+    """f0 and Q of the two poles nearest near_hz, which must be stable and lie apart from the others.
+
+    A pole that has a zero of every response within `doublet` of it (a
+    pole-zero doublet) is passed over. A real pair (Q under 0.5) counts as a
+    pair. Every other pole must lie at least `apart` times faster than the
+    pair's faster pole or slower than its slower one.
+    """
+    poles = np.asarray(poles, dtype=complex)
+    if poles.size < 2 or not np.all(np.isfinite(poles)) or not near_hz > 0:
+        raise MeasurementError("no pole pair in the fit")
+    zeros = [np.asarray(response_zeros, dtype=complex) for response_zeros in zeros]
+
+    def cancelled(pole):
+        return bool(zeros) and all(
+            zs.size and np.min(np.abs(zs - pole)) < doublet * abs(pole) for zs in zeros)
+
+    poles = np.array([pole for pole in poles if not cancelled(pole)])
+    if poles.size < 2:
+        raise MeasurementError("every pole but one is cancelled by zeros")
+    distance = np.abs(np.log(np.abs(poles) / (2 * np.pi * near_hz)))
+    poles = poles[np.argsort(distance, kind="stable")]
+    pair, others = poles[:2], poles[2:]
+    if abs(pair.sum().imag) > 1e-6 * np.abs(pair).max():
+        raise MeasurementError(f"the two poles nearest {near_hz:.4g} Hz, {pair}, are not a conjugate or real pair")
+    if np.any(pair.real >= 0):
+        raise MeasurementError(f"fit gives no stable pole pair ({pair})")
+    low, high = np.abs(pair).min(), np.abs(pair).max()
+    near = others[(np.abs(others) < apart * high) & (np.abs(others) * apart > low)]
+    if near.size:
+        raise MeasurementError(f"pole {near[0]:.4g} lies within {apart:g} times the pair {pair}")
+    w0 = np.sqrt(abs(pair[0] * pair[1]))
+    return float(w0 / (2 * np.pi)), float(w0 / -pair.sum().real)
+
+
 def gain_at(freq, response, target):
     """Complex response at a frequency, interpolated in log frequency on magnitude and phase."""
     freq, _ = _arrays(freq, np.abs(response))

@@ -42,8 +42,8 @@ def held_ac(folder, header_text, netlist, code, half):
     corner_header.write_text(header_text)
     harness.place(folder, corner_header, netlist)
     harness.frozen("biquad_ac.sp", folder, "ac", code, half)
-    _, f0, q, _ = cal_ac.pole_pair(folder / "ac.txt")
-    return f0, q
+    pair = cal_ac.pole_pair(folder / "ac.txt")
+    return pair.f0, pair.q
 
 
 def main():

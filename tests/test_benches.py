@@ -3,10 +3,12 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bunting import ngspice
 from bunting.benches import cal_ac, forced_code, harness, noise
+from bunting.filter_model import Biquad
 from bunting.measure import MeasurementError
 from bunting.ngspice import SimulationError, figure
 
@@ -297,6 +299,44 @@ def test_q_margin_takes_the_nearer_limit():
     assert high_side == pytest.approx(100 * (0.95 / 0.92 - 1))
     assert cal_ac.q_margin_pct(0.60, limits=(0.40, 0.80)) == pytest.approx(100 * (0.80 / 0.60 - 1))
     assert cal_ac.q_margin_pct(0.40) < 0 and cal_ac.q_margin_pct(1.0) < 0
+
+
+def write_ac_table(path, biquad, freq):
+    """Write an AC table as biquad_ac.sp does: BP, LPO and HP, each beside its frequency."""
+    hp, bp, _, lpo = biquad.responses(freq)
+    columns = []
+    for response in (bp, lpo, hp):
+        columns += [freq, response.real, freq, response.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_pole_pair_reads_q_of_the_slow_pair(tmp_path):
+    print("checking f0 from the BP fit and Q from the slow pole pair of a lagging core")
+    c = 5e-12
+    gm = 2 * np.pi * 100e3 * c
+    biquad = Biquad(gm1=gm, gm2=gm, c1=c, c2=c, c3=c, r1=0.4886 / gm, r2=2e6, buffer_hz=0.6e6, lag_hz=1.5e6)
+    freq = np.logspace(2, np.log10(2e6), 173)
+    write_ac_table(tmp_path / "ac.txt", biquad, freq)
+    pair = cal_ac.pole_pair(tmp_path / "ac.txt")
+    poles = biquad.poles()
+    slow = poles[np.argsort(np.abs(poles))[:2]]
+    w0 = np.sqrt(abs(slow[0] * slow[1]))
+    assert pair.q == pytest.approx(w0 / -slow.sum().real, rel=0.002)
+    assert pair.f0_pair == pytest.approx(w0 / (2 * np.pi), rel=0.001)
+    assert pair.f0 < 0.99 * pair.f0_pair
+    assert pair.output == pytest.approx(biquad.responses(freq)[3])
+
+
+def test_pole_pair_refuses_a_table_without_hp(tmp_path):
+    print("checking that an AC table of BP and LPO alone fails")
+    freq = np.logspace(2, np.log10(2e6), 173)
+    write_ac_table(tmp_path / "ac.txt", Biquad(), freq)
+    table = np.loadtxt(tmp_path / "ac.txt")
+    np.savetxt(tmp_path / "short.txt", table[:, :8])
+    with pytest.raises(SimulationError, match="12 columns"):
+        cal_ac.pole_pair(tmp_path / "short.txt")
+    with pytest.raises(SimulationError, match="missing"):
+        cal_ac.pole_pair(tmp_path / "absent.txt")
 
 
 @pytest.mark.parametrize("q", [float("nan"), float("inf"), 0.0, -0.7])

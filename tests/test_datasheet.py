@@ -189,11 +189,12 @@ def test_code_trace():
 
 def test_lpo_gain_db():
     freq = np.array([100.0, 1e3, 1e4])
-    table = np.column_stack([freq, np.ones(3), freq, np.zeros(3), freq, [0.5, 0.0, 1.0], freq, [0.0, -0.1, 0.0]])
+    table = np.column_stack([freq, np.ones(3), freq, np.zeros(3), freq, [0.5, 0.0, 1.0], freq, [0.0, -0.1, 0.0],
+                             freq, np.full(3, 2.0), freq, np.zeros(3)])
     _, gain = datasheet.lpo_gain_db(table)
     assert gain == pytest.approx([20 * np.log10(0.5), -20.0, 0.0])
-    with pytest.raises(MeasurementError, match="8 columns"):
-        datasheet.lpo_gain_db(table[:, :6])
+    with pytest.raises(MeasurementError, match="12 columns"):
+        datasheet.lpo_gain_db(table[:, :8])
 
 
 def test_nv_density():

@@ -135,6 +135,164 @@ class TestPolePairFit:
             measure.fit_pole_pair(FREQ, bp, 10e3, 1e6)
 
 
+def lagged(q, lag_hz, **changes):
+    """Core of a given design Q whose stages each lag by one pole at lag_hz."""
+    return model(q, 10e-6, lag_hz=lag_hz, **changes)
+
+
+def slow_pair(biquad):
+    """f0 and Q of the two slowest poles of the model's own loop polynomial."""
+    poles = biquad.poles()
+    pair = poles[np.argsort(np.abs(poles))[:2]]
+    w0 = np.sqrt(abs(pair[0] * pair[1]))
+    return w0 / (2 * np.pi), w0 / -pair.sum().real
+
+
+class TestCommonPolePair:
+    @pytest.mark.parametrize("q", [0.4886, 0.70, 0.91])
+    @pytest.mark.parametrize("lag_hz", [1.5e6, 3e6])
+    def test_recovers_the_slow_pair(self, q, lag_hz):
+        biquad = lagged(q, lag_hz)
+        hp, bp, _, _ = biquad.responses(FREQ)
+        f0, fitted_q, order = measure.fit_pole_pair_common(FREQ, [bp, hp], 10e3, 2e6, 100e3)
+        true_f0, true_q = slow_pair(biquad)
+        assert f0 == pytest.approx(true_f0, rel=0.001)
+        assert fitted_q == pytest.approx(true_q, rel=0.002)
+        assert order in (3, 4)
+
+    def test_second_order_fit_reads_q_high(self):
+        # The lag lifts the pair's Q; a second-order fit at BP reads it higher still.
+        biquad = lagged(0.4886, 1.5e6)
+        hp, bp, _, _ = biquad.responses(FREQ)
+        _, true_q = slow_pair(biquad)
+        _, second_order_q = measure.fit_pole_pair(FREQ, bp, 10e3, 1e6)
+        _, common_q, _ = measure.fit_pole_pair_common(FREQ, [bp, hp], 10e3, 2e6, 100e3)
+        assert second_order_q > 1.02 * true_q
+        assert common_q == pytest.approx(true_q, rel=0.002)
+
+    def test_real_pair_below_half(self):
+        biquad = lagged(0.45, 0)
+        hp, bp, _, _ = biquad.responses(FREQ)
+        f0, q, order = measure.fit_pole_pair_common(FREQ, [bp, hp], 10e3, 2e6, 100e3)
+        assert (f0, q, order) == (pytest.approx(100e3, rel=1e-6), pytest.approx(0.45, rel=1e-6), 2)
+
+    def test_doubled_gm_reads_double_f0(self):
+        biquad = lagged(0.70, 3e6)
+        doubled = lagged(0.70, 6e6, gm1=2 * biquad.gm1, gm2=2 * biquad.gm2, r1=biquad.r1 / 2)
+        hp, bp, _, _ = doubled.responses(FREQ)
+        f0, q, _ = measure.fit_pole_pair_common(FREQ, [bp, hp], 10e3, 2e6, 100e3)
+        assert f0 == pytest.approx(2 * slow_pair(biquad)[0], rel=0.001)
+        assert q == pytest.approx(slow_pair(biquad)[1], rel=0.002)
+
+    def test_passes_over_a_doublet(self):
+        # A pole at 50 kHz with a zero 2% from it, as an open output mirror leaves, is not the pair.
+        biquad = lagged(0.70, 3e6)
+        hp, bp, _, _ = biquad.responses(FREQ)
+        s = 2j * np.pi * FREQ
+        doublet = (1 + s / (2 * np.pi * 51e3)) / (1 + s / (2 * np.pi * 50e3))
+        f0, q, _ = measure.fit_pole_pair_common(FREQ, [bp * doublet, hp * doublet], 10e3, 2e6, 100e3)
+        true_f0, true_q = slow_pair(biquad)
+        assert f0 == pytest.approx(true_f0, rel=0.001)
+        assert q == pytest.approx(true_q, rel=0.002)
+
+    def test_third_pole_near_the_pair_fails(self):
+        # The same pole at 50 kHz with its zero far away is a third pole, not a doublet.
+        hp, bp, _, _ = lagged(0.70, 3e6).responses(FREQ)
+        s = 2j * np.pi * FREQ
+        third = 1 / (1 + s / (2 * np.pi * 50e3))
+        with pytest.raises(measure.MeasurementError, match="within"):
+            measure.fit_pole_pair_common(FREQ, [bp * third, hp * third], 10e3, 2e6, 100e3)
+
+    def test_swapped_sign_fails(self):
+        hp, bp, _, _ = lagged(0.70, 3e6).responses(FREQ)
+        with pytest.raises(measure.MeasurementError, match="stable|within"):
+            measure.fit_pole_pair_common(FREQ, [np.conj(bp), np.conj(hp)], 10e3, 2e6, 100e3)
+
+    def test_garbled_response(self):
+        hp, bp, _, _ = lagged(0.70, 3e6).responses(FREQ)
+        hp[120] = np.nan
+        with pytest.raises(measure.MeasurementError):
+            measure.fit_pole_pair_common(FREQ, [bp, hp], 10e3, 2e6, 100e3)
+
+    def test_missing_response(self):
+        with pytest.raises(measure.MeasurementError, match="no responses"):
+            measure.fit_pole_pair_common(FREQ, [], 10e3, 2e6, 100e3)
+
+    def test_too_few_points(self):
+        hp, bp, _, _ = lagged(0.70, 3e6).responses(FREQ)
+        with pytest.raises(measure.MeasurementError, match="points"):
+            measure.fit_pole_pair_common(FREQ, [bp, hp], 100e3, 110e3, 100e3)
+
+    def test_no_fit_within_tolerance(self):
+        hp, bp, _, _ = lagged(0.70, 3e6).responses(FREQ)
+        with pytest.raises(measure.MeasurementError, match="no fit within"):
+            measure.fit_pole_pair_common(FREQ, [bp, hp], 10e3, 2e6, 100e3, orders=[2])
+
+
+class TestDominantPair:
+    W0 = 2 * np.pi * 100e3
+
+    def test_complex_pair_in_either_order(self):
+        pair = self.W0 * np.array([-0.5 + 0.866j, -0.5 - 0.866j])
+        fast = -10 * self.W0
+        for poles in ([pair[0], pair[1], fast], [fast, pair[1], pair[0]]):
+            f0, q = measure.dominant_pair(poles, 100e3)
+            assert f0 == pytest.approx(100e3, rel=1e-3)
+            assert q == pytest.approx(1.0, rel=1e-3)
+
+    def test_real_pair(self):
+        # Poles at 0.5 w0 and 2 w0: w0, and Q = 1 / 2.5
+        for poles in ([-0.5 * self.W0, -2 * self.W0, -20 * self.W0], [-20 * self.W0, -2 * self.W0, -0.5 * self.W0]):
+            f0, q = measure.dominant_pair(poles, 100e3)
+            assert f0 == pytest.approx(100e3, rel=1e-9)
+            assert q == pytest.approx(0.4, rel=1e-9)
+
+    def test_unstable_pair(self):
+        with pytest.raises(measure.MeasurementError, match="stable"):
+            measure.dominant_pair(self.W0 * np.array([0.1 + 1j, 0.1 - 1j, -10]), 100e3)
+
+    def test_pole_near_the_pair(self):
+        with pytest.raises(measure.MeasurementError, match="within"):
+            measure.dominant_pair(self.W0 * np.array([-0.5 + 0.866j, -0.5 - 0.866j, -2]), 100e3)
+        with pytest.raises(measure.MeasurementError, match="within"):
+            measure.dominant_pair(self.W0 * np.array([-0.5, -0.5 + 0.866j, -0.5 - 0.866j]), 100e3)
+
+    def test_pair_nearest_the_given_frequency(self):
+        # A slow real pole and a fast one on either side; the pair at 100 kHz is read either way round.
+        slow, fast = -0.25 * self.W0, -10 * self.W0
+        pair = self.W0 * np.array([-0.7 + 0.714j, -0.7 - 0.714j])
+        for poles in ([slow, pair[0], pair[1], fast], [fast, pair[1], pair[0], slow]):
+            f0, q = measure.dominant_pair(poles, 100e3)
+            assert f0 == pytest.approx(100e3, rel=1e-3)
+            assert q == pytest.approx(1 / 1.4, rel=1e-3)
+        # Asked near the slow pole, the nearest two are no pair.
+        with pytest.raises(measure.MeasurementError, match="pair"):
+            measure.dominant_pair([slow, pair[0], pair[1], fast], 25e3)
+
+    def test_real_and_complex_mixed(self):
+        with pytest.raises(measure.MeasurementError, match="conjugate"):
+            measure.dominant_pair(self.W0 * np.array([-0.9, -0.6 + 1j, -0.6 - 1j]), 100e3)
+
+    def test_doublet_needs_a_zero_in_every_response(self):
+        pair = self.W0 * np.array([-0.7 + 0.714j, -0.7 - 0.714j])
+        poles = [pair[0], pair[1], -0.5 * self.W0]
+        near_zero = [np.array([0.0, -0.51 * self.W0]), np.array([0.0, 0.0, -0.49 * self.W0])]
+        f0, q = measure.dominant_pair(poles, 100e3, near_zero)
+        assert (f0, q) == (pytest.approx(100e3, rel=1e-3), pytest.approx(1 / 1.4, rel=1e-3))
+        one_response_only = [near_zero[0], np.array([0.0, 0.0])]
+        with pytest.raises(measure.MeasurementError, match="within"):
+            measure.dominant_pair(poles, 100e3, one_response_only)
+        far_zero = [np.array([-0.6 * self.W0]), np.array([-0.4 * self.W0])]
+        with pytest.raises(measure.MeasurementError, match="within"):
+            measure.dominant_pair(poles, 100e3, far_zero)
+
+    def test_garbled_poles(self):
+        with pytest.raises(measure.MeasurementError):
+            measure.dominant_pair([np.nan, -1.0], 100e3)
+        with pytest.raises(measure.MeasurementError):
+            measure.dominant_pair([-1.0], 100e3)
+
+
 class TestTones:
     def setup_method(self):
         self.time = np.linspace(0, 300e-6, 30001)

@@ -1,5 +1,7 @@
 """cal_ac: calibrate in one ngspice process, then OP and AC at the frozen code in a second."""
 
+from typing import NamedTuple
+
 import numpy as np
 
 from bunting import measure
@@ -11,6 +13,10 @@ IDLE = (60e-6, 70e-6)
 
 # The specification's Q window
 Q_LIMITS = (0.50, 0.95)
+
+# Fit bands: f0 with one pole pair at BP, Q with the stages' poles above f0
+F0_BAND = (10e3, 1e6)
+PAIR_BAND = (10e3, 2e6)
 
 
 def q_margin_pct(q, limits=Q_LIMITS):
@@ -30,20 +36,32 @@ def calibrate(folder):
 
 
 def ac_columns(ac):
-    """Split an AC table (freq, re bp, freq, im bp, freq, re out, freq, im out) into freq, BP and the output."""
-    if ac.ndim != 2 or ac.shape[1] != 8:
-        raise MeasurementError(f"ac table has shape {ac.shape}, expected 8 columns")
-    return ac[:, 0], ac[:, 1] + 1j * ac[:, 3], ac[:, 5] + 1j * ac[:, 7]
+    """Split an AC table of BP, the output and HP, real and imaginary, each beside its frequency."""
+    if ac.ndim != 2 or ac.shape[1] != 12:
+        raise MeasurementError(f"ac table has shape {ac.shape}, expected 12 columns")
+    return ac[:, 0], ac[:, 1] + 1j * ac[:, 3], ac[:, 5] + 1j * ac[:, 7], ac[:, 9] + 1j * ac[:, 11]
+
+
+class PolePair(NamedTuple):
+    freq: np.ndarray
+    f0: float
+    q: float
+    f0_pair: float
+    output: np.ndarray
 
 
 def pole_pair(path):
-    """Fit the pole pair at BP from an AC table of BP and LPO (or LP).
+    """Read f0 and Q from an AC table of BP, LPO (or LP) and HP.
 
-    Returns the frequencies, f0, Q and the output's response.
+    f0 comes from a second-order fit at BP. Q comes from the pole pair
+    nearest that f0 in a fit to BP and HP with one denominator that also
+    holds the stages' poles above f0, which a second-order fit folds into Q
+    (0.02 high near Q = 0.5). f0_pair is that pair's natural frequency.
     """
-    freq, bp, output = ac_columns(read_table(path, 4))
-    f0, q = measure.fit_pole_pair(freq, bp, 10e3, 1e6)
-    return freq, f0, q, output
+    freq, bp, output, hp = ac_columns(read_table(path, 6))
+    f0, _ = measure.fit_pole_pair(freq, bp, *F0_BAND)
+    f0_pair, q, _ = measure.fit_pole_pair_common(freq, [bp, hp], *PAIR_BAND, near_hz=f0)
+    return PolePair(freq, f0, q, f0_pair, output)
 
 
 def frozen_ac(folder, code, half):
@@ -52,13 +70,15 @@ def frozen_ac(folder, code, half):
     Returns the HP offset at the operating point and the IBIAS scale that the deck used.
     """
     offset, scale = harness.frozen("biquad_ac.sp", folder, "ac", code, half)
-    freq, f0, q, lpo = pole_pair(folder / "ac.txt")
+    pair = pole_pair(folder / "ac.txt")
+    freq, lpo = pair.freq, pair.output
     lpo_10k = measure.gain_at(freq, lpo, 10e3)
     lpo_100k = measure.gain_at(freq, lpo, 100e3)
 
-    figure("f0_khz", f0 / 1e3)
-    figure("q", q)
-    figure("q_margin_pct", q_margin_pct(q))
+    figure("f0_khz", pair.f0 / 1e3)
+    figure("f0_pair_khz", pair.f0_pair / 1e3)
+    figure("q", pair.q)
+    figure("q_margin_pct", q_margin_pct(pair.q))
     figure("lpo_100hz_db", 20 * np.log10(abs(measure.gain_at(freq, lpo, 100))))
     figure("lpo_40k_db", 20 * np.log10(abs(measure.gain_at(freq, lpo, 40e3))))
     figure("lpo_1meg_db", 20 * np.log10(abs(measure.gain_at(freq, lpo, 1e6))))

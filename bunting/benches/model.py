@@ -105,8 +105,8 @@ def model_pole_pair(folder, code, half):
     harness.write_code(folder, code, half)
     values = harness.results(harness.simulate("model_ac.sp", folder, "model_ac"))
     harness.need(values, "hp_offset")
-    _, f0, q, _ = cal_ac.pole_pair(folder / "model_ac.txt")
-    return f0, q
+    pair = cal_ac.pole_pair(folder / "model_ac.txt")
+    return pair.f0, pair.q
 
 
 def transistor_pole_pair(folder):
@@ -115,8 +115,8 @@ def transistor_pole_pair(folder):
     code_a, code_b = harness.search_codes(values)
     code, half = harness.calibrated_code(values)
     harness.frozen("biquad_ac.sp", folder, "ac", code, half)
-    _, f0, q, _ = cal_ac.pole_pair(folder / "ac.txt")
-    return code_a, code_b, code, half, f0, q
+    pair = cal_ac.pole_pair(folder / "ac.txt")
+    return code_a, code_b, code, half, pair.f0, pair.q
 
 
 def main():
