@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bq_core bq_dac bq_ladder bq_cmp bq_fsf bq_drv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/biquad.toml
-CONFIGS := signoff/biquad.toml signoff/core.toml
+CONFIGS := signoff/biquad.toml signoff/core.toml signoff/passives.toml
 CORNER ?= tt
 
 BENCH ?= cal_ac

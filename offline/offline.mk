@@ -13,7 +13,7 @@ VOS_CMP_MV ?= 1.79
 VOS_REP := -$(VOS_REP_MV)e-3,$(VOS_REP_MV)e-3
 VOS_CMP := -$(VOS_CMP_MV)e-3,$(VOS_CMP_MV)e-3
 
-.PHONY: cmp-noise crossings crossings-blocks crossings-core mismatch60 offset-sigmas forced-offset cal-reset drift
+.PHONY: cmp-noise crossings crossings-blocks crossings-core mismatch60 passives-mismatch offset-sigmas forced-offset cal-reset drift
 
 # Run one signoff sim into $(OFFLINE)/NAME with its output beside the folder,
 # print the time it took, and fail as signoff sim did
@@ -54,6 +54,21 @@ crossings-core: netlist
 mismatch60: all
 	$(call offline_sim,mismatch$(MISMATCH_SAMPLES),offline/mismatch.toml,cal_ac --corner tt --samples $(MISMATCH_SAMPLES) -j $(OFFLINE_JOBS))
 	$(PYTHON) offline/summary.py mismatch $(OFFLINE)/mismatch$(MISMATCH_SAMPLES)/spec/values.csv --title "mismatch, $(MISMATCH_SAMPLES) samples at tt"
+
+# Q and f0 under mismatch where Q is lowest and highest
+# The table is printed before the target fails on a sample that misses.
+PASSIVES_SAMPLES ?= 8
+PASSIVES_ENDS := ss_rc_low_hv,ff_rc_high_lv
+
+passives-mismatch: all
+	@mkdir -p $(OFFLINE)
+	@start=$$SECONDS; \
+	signoff sim offline/passives_mismatch.toml cal_ac --corner $(PASSIVES_ENDS) --samples $(PASSIVES_SAMPLES) \
+	  -j $(OFFLINE_JOBS) --out $(OFFLINE)/passives_mismatch 2>&1 | tee $(OFFLINE)/passives_mismatch.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "passives_mismatch: $$((SECONDS - start)) s"; \
+	$(call offline_table,passives_mismatch) || status=1; \
+	exit $$status
 
 # Reset in the middle of each polarity's search, against a calibration without it
 RESET_CORNER ?= tt
