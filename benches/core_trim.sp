@@ -63,7 +63,7 @@ xcmp vdd 0 ramp ref cmp_clk cmp_out bq_cmp
 * the HP-BP loop. C2 and R2 moved f0 by under 1 Hz at tt.
 xc1 hp vin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc3 bp 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xr1 hp vcm 0 sky130_fd_pr__res_high_po_0p35 l=179.5
+xr1 hp vcm 0 sky130_fd_pr__res_high_po_0p69 l=394
 vlp lp 0 {vcm}
 
 .control

@@ -74,9 +74,9 @@ xc3 c3 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 vcrep crep 0 dc 0 ac 1
 xcrep crep 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 vr1 r1 0 dc 0.01
-xr1 r1 0 0 sky130_fd_pr__res_high_po_0p35 l=179.5
+xr1 r1 0 0 sky130_fd_pr__res_high_po_0p69 l=394
 vr2 r2 0 dc 0.01
-xr2 r2 0 0 sky130_fd_pr__res_high_po_0p35 l=1413
+xr2 r2 0 0 sky130_fd_pr__res_high_po_0p35 l=1465
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ KINDS = {"nfet": "transistor", "pfet": "transistor", "res_": "resistor", "cap_mi
 _DEVICE = re.compile(r"^x\S*\s.*?\bsky130_fd_pr__(\w+)\s+(.*)$", re.I)
 _SIZE = re.compile(r"\b([wl])\s*=\s*'?([0-9.]+)'?", re.I)
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
+_FIXED_WIDTH = re.compile(r"^res_\w+_po_(\d)p(\d\d)$", re.I)
 
 
 def join_lines(text):
@@ -51,8 +52,9 @@ def device_areas(text):
         if kind is None:
             continue
         sizes = {key.lower(): float(value) for key, value in _SIZE.findall(rest)}
-        if model.startswith("res_high_po_0p35"):
-            sizes.setdefault("w", 0.35)
+        width = _FIXED_WIDTH.match(model)
+        if width:
+            sizes.setdefault("w", float(f"{width.group(1)}.{width.group(2)}"))
         if "w" not in sizes or "l" not in sizes:
             raise MeasurementError(f"no W and L on {line!r}")
         table = areas.setdefault(cell, {"transistor": 0.0, "resistor": 0.0, "mim": 0.0})

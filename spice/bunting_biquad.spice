@@ -56,8 +56,13 @@ xcrep ramp VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=46.8
 
 * Q setting resistor and DC path of the LP node
-* R1 puts Q about 9% inside 0.50 and 0.95 at ss_hot and ff_cold. R2 keeps
-* its ratio to R1, which is the gain from HP's noise currents to LP.
-xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p35 l=179.5
-xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1413
+* Q follows R1 C1 once f0 is trimmed. The poly width that slows the
+* devices at ss also lowers a 0.35 um R1 by 3.3% (raises it at ff), which
+* widens Q's spread where the res corner runs against the process. At
+* 0.69 um this is 1.6%; a wider R1 would leave ss_hot and ff_cold, where
+* the two effects partly cancel, too far apart for 5% of margin. R2 keeps
+* its ratio to R1 at tt, the gain from HP's noise currents to LP, and stays
+* narrow because it sets no pole of the loop.
+xr1 HPO VCM VSS sky130_fd_pr__res_high_po_0p69 l=394
+xr2 VIN lp VSS sky130_fd_pr__res_high_po_0p35 l=1465
 .ends

@@ -16,6 +16,7 @@ def test_device_areas_known_answer():
     assert areas["drawn"] == {"transistor": 10.0, "resistor": 35.0, "mim": 0.0}
     assert areas["other"] == {"transistor": 4.0, "resistor": 0.0, "mim": 200.0}
     assert areas["top"]["mim"] == 300.0
+    assert areas["top"]["resistor"] == pytest.approx(14.1)
 
 
 def test_estimate_scales_by_the_drawn_cell():

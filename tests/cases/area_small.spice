@@ -13,4 +13,5 @@ x1 A B drawn
 x2 A B other
 x3 B A other
 xc1 A B sky130_fd_pr__cap_mim_m3_1 w=30 l=10
+xr1 A B VSS sky130_fd_pr__res_high_po_1p41 l=10
 .ends
