@@ -91,20 +91,20 @@ Characteristics
 ============================================  =============  =========  =======  =======  =======  ======  =======
 figure                                        limit          source     tt       ss_cold  ff_hot   ss_hot  ff_cold
 ============================================  =============  =========  =======  =======  =======  ======  =======
-f0 after calibration (kHz)                    94 to 106      extracted  99.13    99.65    98.95    99.37   98.89
-Q after calibration                           0.50 to 0.95   extracted  0.683    0.827    0.569    0.865   0.541
-Q, distance from the nearer limit (%)         at least 5     extracted  36.7     14.9     13.9     9.8     8.1
-THD at LPO, 50 mVpp at 10 kHz (%)             at most 2      extracted  0.0052   0.0051   0.0077   0.0094  0.0055
+f0 after calibration (kHz)                    94 to 106      extracted  99.11    99.62    98.93    99.33   98.86
+Q after calibration                           0.50 to 0.95   extracted  0.694    0.864    0.559    0.903   0.531
+Q, distance from the nearer limit (%)         at least 5     extracted  36.8     10.0     11.7     5.2     6.1
+THD at LPO, 50 mVpp at 10 kHz (%)             at most 2      extracted  0.0053   0.0051   0.0078   0.0094  0.0056
 calibration (cycles)                          at most 64     extracted  44       44       44       44      44
 trim margin (LSB)                             at least 1     extracted  13       7        5        7       6
 supply current (uA)                           at most 16     extracted  7.16
-LPO noise, 100 Hz to 1 MHz (uVrms)            at most 250    extracted  237.7
-rejection, 10 kHz over 1 MHz (dB)             at least 30    extracted  36.84
-LPO gain, 100 kHz over 10 kHz (dB)            -7 to 0        extracted  -2.98    -1.80    -3.81    -1.53   -4.00
-LPO phase, 100 kHz against 10 kHz (deg)       -95 to -65     extracted  -79.87   -81.12   -77.93   -81.74  -77.12
-model f0 after calibration (kHz)                             model      98.90    99.78    99.35    99.54   100.04
-model Q after calibration                                    model      0.682    0.848    0.554    0.884   0.536
-model f0 against transistors (%)              at most 3      model      0.23     0.13     0.40     0.18    1.17
+LPO noise, 100 Hz to 1 MHz (uVrms)            at most 250    extracted  238.0
+rejection, 10 kHz over 1 MHz (dB)             at least 30    extracted  37.29
+LPO gain, 100 kHz over 10 kHz (dB)            -7 to 0        extracted  -2.77    -1.39    -3.78    -1.11   -3.98
+LPO phase, 100 kHz against 10 kHz (deg)       -95 to -65     extracted  -80.31   -81.56   -78.37   -82.19  -77.59
+model f0 after calibration (kHz)                             model      98.99    99.88    99.41    99.63   100.10
+model Q after calibration                                    model      0.691    0.880    0.547    0.919   0.528
+model f0 against transistors (%)              at most 3      model      0.12     0.27     0.48     0.31    1.25
 buffer phase margin (deg)                     at least 45    schematic  63.35    65.52    61.69    67.87   59.43
 replica linearity                             at least 0.99  schematic  0.997    0.996    0.998    0.998   0.996
 sampling error that splits the searches (mV)  -0.1 to 0.1    schematic  -0.0073  -0.0005  -0.0224  0.0008  -0.0210
@@ -114,15 +114,18 @@ largest DAC step (%)                          at most 4      schematic  3.79    
 output resistance at BP (MOhm)                at least 40    schematic  811.6    799.8    777.6    677.5   801.6
 output resistance at HP (MOhm)                at least 40    schematic  1117     1028     1094     809.2   1167
 output resistance at LP (MOhm)                at least 40    schematic  1127     1037     1104     814.4   1178
-core f0 after its own trim (kHz)              94 to 106      core       99.41    99.98    98.92    99.43   99.37
+core f0 after its own trim (kHz)              94 to 106      core       99.39    99.94    98.90    99.39   99.35
 ============================================  =============  =========  =======  =======  =======  ======  =======
 
-The noise is a ``.noise`` estimate at the frozen code, because ngspice's
-devices are silent in transient. The supply current counts VDD, the IBIAS
+f0 is read by a second-order fit at BP. Q is that of the pole pair nearest
+f0 in a fit to BP and HP that also holds the stages' own poles above f0,
+which the second-order fit would fold into Q. The noise is a ``.noise``
+estimate at the frozen code, because ngspice's devices are silent in
+transient. The supply current counts VDD, the IBIAS
 pin and VCM after calibration. The model rows give the model's f0 and Q
 after its own calibration, and the agreement row compares that f0 with the
 transistors' after theirs. The model's codes lie within half a code of the
-transistors' at every corner, and its Q reads 0.02 high at the ss
+transistors' at every corner, and its Q reads 0.016 high at the ss
 corners.
 
 These figures hold at one corner or under mismatch:
@@ -130,12 +133,12 @@ These figures hold at one corner or under mismatch:
 ====================================================  ============  =========  =================================
 figure                                                limit         source     result
 ====================================================  ============  =========  =================================
-f0, 20 mismatch samples at tt (kHz)                   94 to 106     extracted  98.56 to 100.23, sigma 0.51%
-f0, 5 samples each at ss_hot and ff_cold (kHz)        94 to 106     extracted  99.04 to 100.12
-Q, the same samples                                   0.50 to 0.95  extracted  0.539 to 0.874
+f0, 20 mismatch samples at tt (kHz)                   94 to 106     extracted  98.54 to 100.20, sigma 0.51%
+f0, 5 samples each at ss_hot and ff_cold (kHz)        94 to 106     extracted  99.01 to 100.09
+Q, the same samples                                   0.50 to 0.95  extracted  0.531 to 0.912
 trim margin, the same samples (LSB)                   at least 1    extracted  1 to 8
-trim margin, IBIAS at 90%, ss_hot and ss_cold (LSB)   at least 1    extracted  2 and 1 (f0 99.45 and 100.32 kHz)
-trim margin, IBIAS at 110%, ff_hot and ff_cold (LSB)  at least 1    extracted  2 and 3 (f0 98.38 and 98.49 kHz)
+trim margin, IBIAS at 90%, ss_hot and ss_cold (LSB)   at least 1    extracted  2 and 1 (f0 99.41 and 100.28 kHz)
+trim margin, IBIAS at 110%, ff_hot and ff_cold (LSB)  at least 1    extracted  2 and 3 (f0 98.36 and 98.47 kHz)
 replica gm over stage 1, sigma of 60 samples (%)      at most 0.5   schematic  0.487
 stage 2 X+ gm over stage 1, sigma of 60 samples (%)   at most 0.5   schematic  0.633, not met
 stage 2 X- gm over X+, sigma of 60 samples (%)        at most 0.5   schematic  0.381
@@ -143,6 +146,29 @@ SAR bench failures and unknown outputs                0 and 0       logic      0
 SAR setup and hold slack, slow and fast corners (ns)  at least 0    logic      296.43 and 0.145
 SAR routing and antenna violations                    0             logic      0
 ====================================================  ============  =========  =================================
+
+Q over the passives' corners
+----------------------------
+
+Once f0 is trimmed, Q follows R1 C1. It is lowest where res_high_po and the
+MIM capacitors are low with slow devices at 0 C, and highest where both are
+high with fast devices at 85 C, and the calibration lands f0, and Q with
+it, about 1.5% lower at 1.98 V than at 1.62 V. ``signoff run signoff/passives.toml`` calibrates
+the whole circuit at those points (extracted, nominal devices):
+
+==================  ============  ======================  ======================  =======================  =======================
+figure              limit         ss, 0 C, 1.62 V, low    ss, 0 C, 1.98 V, low    ff, 85 C, 1.98 V, high   ff, 85 C, 1.62 V, high
+==================  ============  ======================  ======================  =======================  =======================
+f0 (kHz)            94 to 106     100.18                  98.72                   98.89                    99.04
+Q                   0.50 to 0.95  0.517                   0.507                   0.934                    0.938
+trim margin (LSB)   at least 1    9                       8                       13                       12
+==================  ============  ======================  ======================  =======================  =======================
+
+Q keeps 1.2 to 3.4% from its limits there with nominal devices. Under
+mismatch it follows f0 with a sigma of 0.6 to 0.7%. Over 8 samples
+(``make passives-mismatch``, extracted, a run outside CI) it spans 0.501
+to 0.515 at the low point and 0.936 to 0.955 at the high point, where one
+sample exceeds 0.95.
 
 Drift after calibration
 -----------------------
@@ -156,15 +182,15 @@ PTAT law).
 ============ ======= ======= ======= ======= =======
 run at       tt      ss_cold ff_hot  ss_hot  ff_cold
 ============ ======= ======= ======= ======= =======
-calibrated   99.13   99.65   98.95   99.37   98.89
-0 C, 1.62 V  97.97   99.65   95.35   99.65   97.46
-0 C, 1.98 V  99.33   101.00  96.74   101.00  98.89
-85 C, 1.62 V 99.29   99.37   97.89   99.37   99.93
-85 C, 1.98 V 100.33  100.47  98.95   100.47  101.02
+calibrated   99.11   99.62   98.93   99.33   98.86
+0 C, 1.62 V  97.95   99.62   95.33   99.62   97.44
+0 C, 1.98 V  99.31   100.96  96.72   100.96  98.86
+85 C, 1.62 V 99.27   99.33   97.87   99.33   99.91
+85 C, 1.98 V 100.30  100.42  98.93   100.42  100.99
 ============ ======= ======= ======= ======= =======
 
 The largest change is -3.6%, for a part calibrated at ff_hot and run at
-0 C and 1.62 V. Q stays within 0.524 to 0.870. Where the drift matters, you
+0 C and 1.62 V. Q stays within 0.512 to 0.909. Where the drift matters, you
 can calibrate again by pulsing RST_N low, which restarts the search from
 the top.
 
@@ -173,22 +199,23 @@ Uncalibrated spread
 
 Without calibration the SAR leaves the code at its reset value, code 16
 with the half cell on. ``make uncal-spread`` holds that code at every corner
-and over 20 mismatch samples at tt, and ``make cal-spread`` gives the
-calibrated figures beside it (both extracted, runs outside CI).
+and over 20 mismatch samples at tt (extracted, a run outside CI). The
+calibrated column comes from the sign-off run, whose ``cal_ac`` decks and
+seeds ``make cal-spread`` repeats.
 
 =======  ======================  ===============  ===================
 corner   f0 at reset code (kHz)  Q at reset code  f0 calibrated (kHz)
 =======  ======================  ===============  ===================
-tt       103.98                  0.775            100.04
-ss_cold  90.72                   0.807            100.34
-ff_hot   119.93                  0.743            100.18
-ss_hot   91.35                   0.854            99.98
-ff_cold  118.97                  0.703            101.26
+tt       103.80                  0.730            99.11
+ss_cold  90.59                   0.778            99.62
+ff_hot   119.64                  0.682            98.93
+ss_hot   91.23                   0.822            99.33
+ff_cold  118.69                  0.644            98.86
 =======  ======================  ===============  ===================
 
-Over the 20 mismatch samples at tt, f0 at the reset code is 100.77 to
-107.75 kHz (sigma 2.00%), against 99.30 to 101.11 kHz (sigma 0.53%)
-calibrated. Over the corners the reset code spans 90.7 to 119.9 kHz, so
+Over the 20 mismatch samples at tt, f0 at the reset code is 100.61 to
+107.56 kHz (sigma 2.01%), against 98.54 to 100.20 kHz (sigma 0.51%)
+calibrated. Over the corners the reset code spans 90.6 to 119.6 kHz, so
 four of the five corners and four of the 20 mismatch samples lie outside 94 to
 106 kHz without calibration.
 
@@ -229,15 +256,15 @@ Records on the model
 stays below 0.014% up to 400 mVpp at every corner, rising with the square
 of the amplitude. It is 27 to 140 times below the transistors' at 50 mVpp,
 because the model has no output buffer and no nonlinearity but the stages'
-tanh limit. Over IBIAS from 90% to 110% the model calibrates to 99.5 to
-101.5 kHz at every corner, with at least 1 LSB of trim margin. Its Q reads
-0.02 to 0.03 above the transistors' at the ss corners, and 0.967 at ss_hot
-with IBIAS at 90%, where the transistors give 0.937.
+tanh limit. Over IBIAS from 90% to 110% the model calibrates to 98.9 to
+100.2 kHz at every corner, with at least 1 LSB of trim margin. Its Q reads
+about 0.017 above the transistors' at the ss corners, and 0.921 at ss_hot
+with IBIAS at 90%, where the transistors give 0.904.
 
 Supply current and area
 -----------------------
 
-The supply current after calibration is 7.20 uA at tt (extracted), which
+The supply current after calibration is 7.16 uA at tt (extracted), which
 includes the IBIAS pin's 0.5 uA and the VCM pin's current. The replica, the
 ladder and the comparator draw no current after DONE.
 
@@ -252,14 +279,14 @@ estimates.
 block                                       count  area each (um2)  source
 ==========================================  =====  ===============  ========
 bq_core                                     1      14,217           core
-top level (C1, C2, C3, Crep, Cref, R1, R2)  1      15,874           estimate
+top level (C1, C2, C3, Crep, Cref, R1, R2)  1      17,176           estimate
 bq_ladder                                   1      5,062            estimate
 bq_fsf                                      1      2,951            estimate
 bq_dac                                      1      2,083            estimate
 bq_cmp                                      1      695              estimate
 bq_drv                                      16     10               estimate
 SAR logic                                   1      6,400            logic
-total                                              about 47,400     estimate
+total                                              about 48,700     estimate
 ==========================================  =====  ===============  ========
 
 The top level's five MIM capacitors take 12,680 um2 of plate. The SAR

@@ -336,12 +336,14 @@ run is named.
        at seeds that CI does not use), because R1 was centred on an earlier
        core.
      - major
-     - R1 is 179.5 um long (179 kOhm at tt, was 193 kOhm) and R2 is scaled
-       with it to 1413 um, so that the LP noise does not rise (see the note
-       on the Q centre).
+     - R1 went to 179.5 um (179 kOhm at tt, from 193 kOhm) and R2 with it
+       to 1413 um, so that the LP noise did not rise (see the note on the Q
+       centre). DR22 later made R1 wider and re-centred both.
      - Row q_centred (Q at least 5% inside both limits) at every corner:
-       Q 0.541 to 0.865, between 8.1% (ff_cold) and 36.7% (tt) inside the nearer limit. Row q_mismatch_ends over the 5-sample sets at ss_hot and
-       ff_cold: 0.539 to 0.874. ``noise`` at tt: 237.7 uVrms, 5.2% under 250.
+       Q 0.531 to 0.903, between 5.2% (ss_hot) and 36.8% (tt) inside the
+       nearer limit, with R1 as DR22 leaves it. Row q_mismatch_ends over the
+       5-sample sets at ss_hot and ff_cold: 0.531 to 0.912. ``noise`` at tt:
+       238.0 uVrms, 5.0% under 250.
    * - DR18
      - The two searches split by 2 to 4 codes with nominal devices, because
        the REF switch took twice the ramp reset switch's charge when the
@@ -402,6 +404,12 @@ run is named.
        tails, not the mirrors, set it (see the note on the replica match).
      - ``core_match`` over 60 samples at tt: replica 0.487%, stage 2 X+
        0.633% (not met, listed in ``signoff/pending``), X- over X+ 0.381%.
+   * - DR22
+     - Q was 0.488 at ss, 0 C, 1.62 V with res and cap low. The BP fit
+       read 0.506.
+     - major
+     - R1 0.69 um wide. Q read from the pole pair of BP and HP.
+     - ``signoff/passives.toml``: Q 0.507 to 0.938.
 
 Changes to the plan
 -------------------
@@ -417,8 +425,9 @@ inside the plan's rule.
   waits on the ramp's reset level. Between windows it is held in the chop
   state of the second half, so that its offset turns over at the window's
   start as it does at mid-window.
-* R2 is 1.41 MOhm and C2 is 6.0 pF, for the output noise (see the note on
-  output noise), and R1 is 179 kOhm so that Q sits between its limits (DR17).
+* R2 is 1.46 MOhm and C2 is 6.0 pF, for the output noise (see the note on
+  output noise), and R1 is 186 kOhm and 0.69 um wide so that Q sits
+  between its limits (DR17, DR22).
 * Crep and Cref are 50 x 46.8 um, 6.4% smaller than C1, which centres f0
   against the replica's gate charge (R8).
 * bq_ladder switches the replica's step input between VCM and the tap, so

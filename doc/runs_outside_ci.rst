@@ -8,12 +8,14 @@ the sign-off's, so they simulate bq_core extracted from its layout and the
 other blocks from their schematics. Each section names its target and the
 source of its figures, and failures are recorded as they came.
 
-The crossing and forced-code records were made before bq_core was drawn,
-on its schematic with wire-load estimates of 2 to 30 fF, and have not been
+The block benches at the crossings were run before bq_core was drawn, on
+its schematic with wire-load estimates of 2 to 30 fF, and have not been
 repeated since. The other records name the revision that made them. The
-mismatch run, the reset in mid-search and the drift after calibration were
-repeated on this revision (R1 at 179.5 um, R2 at 1413 um, the matched
-reference switch and the held comparator tail, Crep 6.4% under C1).
+mismatch runs, the whole circuit at the crossings, the forced codes, the
+noise at every corner, the reset in mid-search, the drift after
+calibration and the model's IBIAS record were repeated on this revision
+(R1 0.69 um wide and 394 um long, R2 1465 um long, Q read from the pole
+pair of BP and HP).
 
 Mismatch at tt
 --------------
@@ -25,8 +27,8 @@ is from this revision, core extracted.
 ============================================ ====================
 figure                                       value
 ============================================ ====================
-f0, lowest and highest                       97.79 and 101.1 kHz
-f0, mean                                     99.30 kHz
+f0, lowest and highest                       97.77 and 101.1 kHz
+f0, mean                                     99.28 kHz
 f0, sigma                                    0.62%
 polarity A code, range                       8 to 18
 polarity B code, range                       9 to 17
@@ -36,7 +38,7 @@ largest draw difference of the two processes 0.0090 mV
 Every sample lies inside the specification's 94 to 106 kHz, and the sigma
 is inside the 1% that the f0 budget gives the random terms. The mean sits
 0.7% under 100 kHz, as the whole circuit does with nominal devices at tt
-(99.13 kHz), because Crep's empirical centring no longer balances the
+(99.11 kHz), because Crep's empirical centring no longer balances the
 replica's shortfall once the comparator's tail is held (see the note on the
 ramp shortfall). The same run on the schematic core before it was drawn
 gave 99.16 to 101.9 kHz, mean 100.4 kHz and sigma 0.61%.
@@ -124,72 +126,107 @@ all 32 codes. At ss_hot with IBIAS at 110% it reaches 0.98% at the top
 codes, which calibration does not reach at that point (the search returns
 code 19 there).
 
-The whole circuit was also calibrated at the two supply crossings
-(``signoff sim signoff/biquad.toml cal_ac --corner ff_hot --at vdd=1.62``
-and ``--corner ss_cold --at vdd=1.98``, which ran the IBIAS points of the
-rows that have them too):
+The whole circuit was also calibrated at the two supply crossings on this
+revision (``signoff sim signoff/biquad.toml cal_ac --corner ff_hot,ss_cold
+--at vdd=1.62,1.98``, which ran the IBIAS points of the rows that have them
+too):
 
 ================ ===== ====== ======== ===== ======
 crossing         IBIAS codes  f0 (kHz) Q     margin
 ================ ===== ====== ======== ===== ======
-ff, 85 C, 1.62 V 100%  6, 6   99.93    0.596 6
-ff, 85 C, 1.62 V 90%   10, 10 100.85   0.601 10
-ff, 85 C, 1.62 V 110%  3, 3   99.66    0.594 3
-ss, 0 C, 1.98 V  100%  21, 24 99.74    0.861 7
-ss, 0 C, 1.98 V  90%   26, 29 99.47    0.859 2
-ss, 0 C, 1.98 V  110%  17, 19 99.50    0.859 12
+ff, 85 C, 1.62 V 100%  6, 6   99.91    0.566 6
+ff, 85 C, 1.62 V 90%   9, 9   99.00    0.560 9
+ff, 85 C, 1.62 V 110%  3, 3   99.63    0.564 3
+ss, 0 C, 1.98 V  100%  22, 21 99.04    0.854 9
+ss, 0 C, 1.98 V  90%   27, 26 98.89    0.852 4
+ss, 0 C, 1.98 V  110%  17, 17 98.68    0.850 14
 ================ ===== ====== ======== ===== ======
+
+At the passives against the transistors the whole circuit is calibrated in
+CI by ``signoff/passives.toml``, at both supplies, because the calibration
+lands f0, and Q with it, about 1.5% lower at 1.98 V than at 1.62 V. Of
+all the points run, Q is lowest and highest there. The figures are from
+``signoff run signoff/passives.toml`` on this revision:
+
+=============================== ====== ======== ===== ======
+point                           codes  f0 (kHz) Q     margin
+=============================== ====== ======== ===== ======
+ss, 0 C, 1.62 V, res, cap low   10, 9  100.18   0.517 9
+ss, 0 C, 1.98 V, res, cap low   8, 8   98.72    0.507 8
+ff, 85 C, 1.98 V, res, cap high 17, 18 98.89    0.934 13
+ff, 85 C, 1.62 V, res, cap high 19, 18 99.04    0.938 12
+=============================== ====== ======== ===== ======
+
+``make passives-mismatch`` calibrates 8 mismatch samples (seeds 1 to 8) at
+the lowest and the highest of these points (``offline/passives_mismatch.toml``,
+this revision). It prints its table and then fails, because one sample
+misses:
+
+=============================== =============== =================== =====================
+point                           Q               f0 (kHz)            f0 of the pair (kHz)
+=============================== =============== =================== =====================
+ss, 0 C, 1.98 V, res, cap low   0.501 to 0.515  97.54 to 100.12     99.32 to 101.89
+ff, 85 C, 1.62 V, res, cap high 0.936 to 0.955  98.75 to 100.75     99.31 to 101.30
+=============================== =============== =================== =====================
+
+Sample 6 at ff, 85 C, 1.62 V gives Q = 0.955, above the specification's
+0.95, and the mean of the 8 samples there is 0.945, 0.7% above the nominal
+part's 0.938, with f0 of the pair 0.6% higher. Q follows f0 under mismatch
+(sigma 0.6 to 0.7% at both points). The margin that the sign-off shows at
+these points with nominal devices (1.2 to 1.4%) does not cover three sigma
+(see the note on Q at the passives crossing).
 
 Noise at every corner
 ---------------------
 
 The specification sets the LPO noise at tt only. The noise bench was run at
-all five corners with R1 at 179.5 um and R2 at 1413 um (``signoff sim
-signoff/biquad.toml noise --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
---samples 0``), core extracted. Each figure is a .noise estimate at the
-calibrated code, from 100 Hz to 1 MHz, and the margin is 250 uVrms over
-the noise, less one.
+all five corners on this revision (``signoff sim signoff/biquad.toml noise
+--corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0``), core extracted.
+Each figure is a .noise estimate at the calibrated code, from 100 Hz to
+1 MHz, and the margin is 250 uVrms over the noise, less one.
 
 ======= ============= ============== ==============
 corner  noise (uVrms) margin (%)     before (uVrms)
 ======= ============= ============== ==============
-tt      237.8         5.1            238.4
-ss_cold 217.2         15.1
-ff_hot  277.5         -9.9           278.2
-ss_hot  255.3         -2.1           256.2
-ff_cold 234.1         6.8
+tt      238.0         5.0            237.8
+ss_cold 215.8         15.8           217.2
+ff_hot  280.4         -10.8          277.5
+ss_hot  253.7         -1.5           255.3
+ff_cold 236.4         5.8            234.1
 ======= ============= ============== ==============
 
-The last column is from the revision with R1 at 193 um and R2 at 1520 um,
-where it was recorded. ff_hot and ss_hot lie above 250 uVrms, where the
-specification sets no limit.
+The last column is from the revision with R1 0.35 um wide and 179.5 um
+long and R2 1413 um long, where it was recorded. ff_hot and ss_hot lie
+above 250 uVrms, where the specification sets no limit.
 
 Forced codes
 ------------
 
 ``make forced_code CODE=N HALF=H CORNER=C`` holds the SAR's pins at a code
-without calibrating (the frozen-code deck alone) and fits f0 and Q at BP.
-The calibrated codes come from ``cal_ac`` at the same corner (code 7 with
-the half cell at ff_cold, code 24 with the half cell at ss_hot).
+without calibrating (the frozen-code deck alone) and reads f0 and Q as
+``cal_ac`` does. The calibrated codes come from ``cal_ac`` at the same
+corner (code 6 with the half cell at ff_cold, code 23 with the half cell at
+ss_hot). The table is from this revision, core extracted (``signoff sim
+offline/forced_code.toml forced_code`` with the codes given by ``--at``).
 
 ======= ========== ======== =====
 corner  code, half f0 (kHz) Q
 ======= ========== ======== =====
-ff_cold 6, 1       98.77    0.558
-ff_cold 7, 1       100.88   0.570
-ff_cold 8, 1       102.95   0.582
-ss_hot  23, 1      98.96    0.900
-ss_hot  24, 1      100.03   0.911
-ss_hot  25, 1      101.10   0.921
-tt      2, 0       78.60    0.560
-tt      16, 0      102.62   0.738
-tt      29, 0      120.97   0.878
+ff_cold 5, 1       96.72    0.519
+ff_cold 6, 1       98.86    0.531
+ff_cold 7, 1       100.98   0.543
+ss_hot  22, 1      98.24    0.892
+ss_hot  23, 1      99.33    0.903
+ss_hot  24, 1      100.41   0.914
+tt      2, 0       78.88    0.544
+tt      16, 0      103.00   0.724
+tt      29, 0      121.40   0.866
 ======= ========== ======== =====
 
 Q stays inside 0.50 to 0.95 with the code one step either side of the
-calibrated one at both ends of the range. One code moves f0 by 2.1% at
+calibrated one at both ends of the range. One code moves f0 by 2.2% at
 ff_cold and 1.1% at ss_hot, so the half-unit cell holds the rounding error
-of the mean under about 1%.
+of the mean under about 1.1%.
 
 Records on the model
 --------------------
@@ -233,33 +270,43 @@ either search's code from 0 or 31) and f0 at the calibrated code:
 ======= ===== ===== ====== ======== =====
 corner  IBIAS code  margin f0 (kHz) Q
 ======= ===== ===== ====== ======== =====
-tt      90%   18.5  12     100.02   0.754
-tt      100%  14.5  13     100.63   0.750
-tt      110%  11    10     100.84   0.744
-ss_cold 90%   29.5  1      99.73    0.928
-ss_cold 100%  24.5  6      100.54   0.925
-ss_cold 110%  20    11     100.67   0.917
-ff_hot  90%   9.5   8      100.49   0.612
-ff_hot  100%  6     4      100.48   0.604
-ff_hot  110%  3     1      100.37   0.596
-ss_hot  90%   29.5  1      99.52    0.967
-ss_hot  100%  24.5  6      100.22   0.964
-ss_hot  110%  19.5  11     99.77    0.948
-ff_cold 90%   11    9      100.99   0.590
-ff_cold 100%  7     5      100.28   0.578
-ff_cold 110%  4.5   3      101.43   0.579
+tt      90%   18    13     99.20    0.699
+tt      95%   15.5  15     98.90    0.693
+tt      100%  13.5  13     98.99    0.691
+tt      105%  12    11     99.55    0.692
+tt      110%  10.5  10     99.95    0.693
+ss_cold 90%   29    2      99.14    0.881
+ss_cold 95%   26.5  4      99.70    0.883
+ss_cold 100%  24    7      99.88    0.880
+ss_cold 105%  21.5  9      99.79    0.875
+ss_cold 110%  19.5  11     100.02   0.874
+ff_hot  90%   9     8      99.34    0.552
+ff_hot  95%   7     6      99.03    0.547
+ff_hot  100%  5.5   4      99.41    0.547
+ff_hot  105%  4     3      99.38    0.544
+ff_hot  110%  2.5   1      99.24    0.541
+ss_hot  90%   29    2      98.99    0.921
+ss_hot  95%   26    5      98.97    0.916
+ss_hot  100%  24    7      99.63    0.919
+ss_hot  105%  21    10     98.96    0.907
+ss_hot  110%  19    12     99.12    0.905
+ff_cold 90%   10    9      98.94    0.526
+ff_cold 95%   8.5   7      99.71    0.528
+ff_cold 100%  7     6      100.10   0.528
+ff_cold 105%  5     4      99.19    0.520
+ff_cold 110%  4     3      100.12   0.524
 ======= ===== ===== ====== ======== =====
 
-f0 stays within 99.5 to 101.5 kHz over all 25 points, and every point keeps
+f0 stays within 98.9 to 100.2 kHz over all 25 points, and every point keeps
 at least 1 LSB of trim margin. The least margins are at the ss corners with
 IBIAS at 90% and at ff_hot with IBIAS at 110%, where the transistors give
-2 and 1 (sign-off rows trim_ibias_low, trim_ibias_low_cold and
-trim_ibias_high). The model's Q reaches 0.967 at ss_hot with IBIAS at 90%,
-above the specification's 0.95, where the transistors give 0.937 (the
-sign-off's cal_ac run for the row f0_ibias_low). Its Q reads 0.02 to 0.03
-high at the ss corners at every IBIAS, so this is a miss of the model, not
-of the circuit. These figures are from the model of this revision, with the
-DAC's unit at IBIAS/39 and the replica's loss fitted at codes 8 and 24.
+2, 1 and 2 (sign-off rows trim_ibias_low, trim_ibias_low_cold and
+trim_ibias_high). The model's Q, read from its pole pair as the
+transistors' is, reaches 0.921 at ss_hot with IBIAS at 90%, where the
+transistors give 0.904 (the sign-off's cal_ac run for the row
+f0_ibias_low). It reads about 0.017 high at the ss corners and up to 0.012
+low at the ff corners at nominal IBIAS. These figures are from ``make model-ibias``
+on this revision.
 
 The same record on the first model (unit at IBIAS/40, loss at code 16 only)
 ended both searches on code 31 at ss_cold and ss_hot with IBIAS at 90%.
@@ -320,17 +367,17 @@ held. The change from the calibrated f0 is in parentheses.
 ============ ================ ================ ================ ================ ================
 held code at tt               ss_cold          ff_hot           ss_hot           ff_cold
 ============ ================ ================ ================ ================ ================
-calibrated   99.13, Q 0.683   99.65, Q 0.827   98.95, Q 0.569   99.37, Q 0.865   98.89, Q 0.541
-0 C, 1.62 V  97.97 (-1.17%)   99.65 (0%)       95.35 (-3.64%)   99.65 (+0.29%)   97.46 (-1.44%)
-0 C, 1.98 V  99.33 (+0.20%)   101.00 (+1.35%)  96.74 (-2.24%)   101.00 (+1.64%)  98.89 (0%)
-85 C, 1.62 V 99.29 (+0.16%)   99.37 (-0.28%)   97.89 (-1.07%)   99.37 (0%)       99.93 (+1.05%)
-85 C, 1.98 V 100.33 (+1.21%)  100.47 (+0.82%)  98.95 (0%)       100.47 (+1.11%)  101.02 (+2.16%)
+calibrated   99.11, Q 0.694   99.62, Q 0.864   98.93, Q 0.559   99.33, Q 0.903   98.86, Q 0.531
+0 C, 1.62 V  97.95 (-1.16%)   99.62 (0%)       95.33 (-3.64%)   99.62 (+0.29%)   97.44 (-1.44%)
+0 C, 1.98 V  99.31 (+0.20%)   100.96 (+1.35%)  96.72 (-2.24%)   100.96 (+1.64%)  98.86 (0%)
+85 C, 1.62 V 99.27 (+0.17%)   99.33 (-0.29%)   97.87 (-1.07%)   99.33 (0%)       99.91 (+1.05%)
+85 C, 1.98 V 100.30 (+1.21%)  100.42 (+0.81%)  98.93 (0%)       100.42 (+1.10%)  100.99 (+2.16%)
 ============ ================ ================ ================ ================ ================
 
 f0 is in kHz. f0 rises with the supply at every corner (+1.0 to +1.6% from
 1.62 to 1.98 V) and falls with temperature at ff (a part calibrated hot
 and run cold) and rises at tt. The largest change is -3.64%, for a part
-calibrated at ff_hot and run at 0 C and 1.62 V (95.35 kHz), and Q stays
-within 0.524 to 0.870. Every point stays inside the specification's 94 to
+calibrated at ff_hot and run at 0 C and 1.62 V (95.33 kHz), and Q stays
+within 0.512 to 0.909. Every point stays inside the specification's 94 to
 106 kHz, which the specification asks of a calibrated part at its own
 corner only.

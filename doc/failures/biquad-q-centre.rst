@@ -82,7 +82,11 @@ ss_hot and ff_cold (``q_mismatch_ends``, the samples of ``f0_mismatch_ends``).
 
 The runs above were made before the reference switch was matched to the
 ramp reset switch and the comparator's tail was held while it precharges,
-which lowered f0 by up to 1.2% and Q with it. On this revision ``signoff
-run signoff/biquad.toml`` gives Q of 0.541 (ff_cold) to 0.865 (ss_hot),
-8.1 to 36.7% inside the nearer limit, 0.539 to 0.874 over the 5-sample
-mismatch sets, and 237.7 uVrms of noise at tt.
+which lowered f0 by up to 1.2% and Q with it. On the last revision with
+R1 at 179.5 um ``signoff run signoff/biquad.toml`` gave Q of 0.541
+(ff_cold) to 0.865 (ss_hot), 8.1 to 36.7% inside the nearer limit, 0.539
+to 0.874 over the 5-sample mismatch sets, and 237.7 uVrms of noise at tt.
+Every Q in this note comes from a second-order fit at BP, which reads
+about 0.02 above the pole pair near Q = 0.5. R1 has since been made wider
+and Q is read from the pole pair (see the note on Q at the passives
+crossing).

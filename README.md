@@ -64,19 +64,19 @@ uncalibrated spread, the area and the main curves.
 
 | figure | limit | source | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| f0 (kHz) | 94 to 106 | extracted | 99.13 | 99.65 | 98.95 | 99.37 | 98.89 |
-| Q | 0.50 to 0.95 | extracted | 0.683 | 0.827 | 0.569 | 0.865 | 0.541 |
-| THD at LPO, 50 mVpp (%) | at most 2 | extracted | 0.0052 | 0.0051 | 0.0077 | 0.0094 | 0.0055 |
+| f0 (kHz) | 94 to 106 | extracted | 99.11 | 99.62 | 98.93 | 99.33 | 98.86 |
+| Q | 0.50 to 0.95 | extracted | 0.694 | 0.864 | 0.559 | 0.903 | 0.531 |
+| THD at LPO, 50 mVpp (%) | at most 2 | extracted | 0.0053 | 0.0051 | 0.0078 | 0.0094 | 0.0056 |
 | calibration (cycles) | at most 64 | extracted | 44 | 44 | 44 | 44 | 44 |
 | trim margin (LSB) | at least 1 | extracted | 13 | 7 | 5 | 7 | 6 |
 | supply current (uA) | at most 16 | extracted | 7.16 |  |  |  |  |
-| LPO noise, .noise estimate (uVrms) | at most 250 | extracted | 237.7 |  |  |  |  |
-| rejection, 10 kHz over 1 MHz (dB) | at least 30 | extracted | 36.84 |  |  |  |  |
-| model f0 against transistors (%) | at most 3 | model | 0.23 | 0.13 | 0.40 | 0.18 | 1.17 |
+| LPO noise, .noise estimate (uVrms) | at most 250 | extracted | 238.0 |  |  |  |  |
+| rejection, 10 kHz over 1 MHz (dB) | at least 30 | extracted | 37.29 |  |  |  |  |
+| model f0 against transistors (%) | at most 3 | model | 0.12 | 0.27 | 0.48 | 0.31 | 1.25 |
 | buffer phase margin (deg) | at least 45 | schematic | 63.35 | 65.52 | 61.69 | 67.87 | 59.43 |
-| Q, distance from the nearer limit (%) | at least 5 | extracted | 36.7 | 14.9 | 13.9 | 9.8 | 8.1 |
-| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | extracted | -2.98 | -1.80 | -3.81 | -1.53 | -4.00 |
-| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | extracted | -79.87 | -81.12 | -77.93 | -81.74 | -77.12 |
+| Q, distance from the nearer limit (%) | at least 5 | extracted | 36.8 | 10.0 | 11.7 | 5.2 | 6.1 |
+| LPO gain, 100 kHz over 10 kHz (dB) | -7 to 0 | extracted | -2.77 | -1.39 | -3.78 | -1.11 | -3.98 |
+| LPO phase, 100 kHz against 10 kHz (deg) | -95 to -65 | extracted | -80.31 | -81.56 | -78.37 | -82.19 | -77.59 |
 | replica linearity | at least 0.99 | schematic | 0.997 | 0.996 | 0.998 | 0.998 | 0.996 |
 | sampling error that splits the searches (mV) | -0.1 to 0.1 | schematic | -0.0073 | -0.0005 | -0.0224 | 0.0008 | -0.0210 |
 | comparator threshold, A less B, at the taps (mV) | -0.1 to 0.1 | schematic | 0.104, not met | 0.062 | 0.149, not met | 0.085 | 0.137, not met |
@@ -93,11 +93,11 @@ corners or under mismatch:
 
 | figure | limit | source | result |
 |---|---|---|---|
-| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | extracted | 98.56 to 100.23, sigma 0.51% |
-| f0, Q and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, 0.50 to 0.95, at least 1 LSB | extracted | 99.04 to 100.12 kHz, Q 0.539 to 0.874, 1 to 8 LSB |
-| trim margin with IBIAS at 90%, ss_hot and ss_cold (LSB) | at least 1 | extracted | 2 and 1 (f0 99.45 and 100.32 kHz) |
-| trim margin with IBIAS at 110%, ff_hot and ff_cold (LSB) | at least 1 | extracted | 2 and 3 (f0 98.38 and 98.49 kHz) |
-| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | extracted | -0.0082 to -0.0071 |
+| f0 under mismatch, 20 samples at tt (kHz) | 94 to 106 | extracted | 98.54 to 100.20, sigma 0.51% |
+| f0, Q and trim margin, 5 samples each at ss_hot and ff_cold | 94 to 106 kHz, 0.50 to 0.95, at least 1 LSB | extracted | 99.01 to 100.09 kHz, Q 0.531 to 0.912, 1 to 8 LSB |
+| trim margin with IBIAS at 90%, ss_hot and ss_cold (LSB) | at least 1 | extracted | 2 and 1 (f0 99.41 and 100.28 kHz) |
+| trim margin with IBIAS at 110%, ff_hot and ff_cold (LSB) | at least 1 | extracted | 2 and 3 (f0 98.36 and 98.47 kHz) |
+| draw check of the two ngspice processes (mV) | -0.05 to 0.05 | extracted | -0.0082 to -0.0070 |
 | replica gm over stage 1, sigma of 60 samples at tt (%) | at most 0.5 | schematic | 0.487 |
 | stage 2 X+ gm over stage 1, sigma of 60 samples (%) | at most 0.5 | schematic | 0.633, not met |
 | stage 2 X- gm over X+, which sets the LP gain, sigma of 60 samples (%) | at most 0.5 | schematic | 0.381 |
@@ -118,16 +118,42 @@ onto a rail at the ends of the trim range, which is listed in
 `signoff/pending` with its four attempts (see
 `doc/failures/calibration-offset-split.rst`).
 
+Q is read from the pole pair. `cal_ac` fits BP and HP with one
+denominator that also holds the stages' own poles above f0, and takes the
+pair nearest f0. A second-order fit at BP, which still gives f0, would fold
+those poles into Q and read it about 0.02 high near 0.5. Once f0 is
+trimmed, Q follows R1 C1, so it is lowest where res_high_po and the MIM
+capacitors are low with slow devices at 0 C, and highest where both are
+high with fast devices at 85 C. `signoff/passives.toml` calibrates the
+whole circuit at those points at both supplies, with the project's own
+limits:
+
+| figure | limit | source | ss, 0 C, 1.62 V, low | ss, 0 C, 1.98 V, low | ff, 85 C, 1.98 V, high | ff, 85 C, 1.62 V, high |
+|---|---|---|---|---|---|---|
+| f0 (kHz) | 94 to 106 | extracted | 100.18 | 98.72 | 98.89 | 99.04 |
+| Q | 0.50 to 0.95 | extracted | 0.517 | 0.507 | 0.934 | 0.938 |
+| calibration (cycles) | at most 64 | extracted | 44 | 44 | 44 | 44 |
+| trim margin (LSB) | at least 1 | extracted | 9 | 8 | 13 | 12 |
+
+Q stays 1.2 to 3.4% inside its limits there with nominal devices. Under
+mismatch it follows f0, with a sigma of 0.6 to 0.7%, and over 8 samples
+at ff, 85 C and 1.62 V with both passives high one lies at 0.955, above
+0.95 (`make passives-mismatch`). The kit's resistor and capacitor corners
+alone span 1.82 in R1 C1 between those two ends, against the window's 1.90,
+so a wider margin needs a change beyond R1 (see
+`doc/failures/biquad-q-passives-crossing.rst`).
+
 f0 is still centred by balance. Crep is 6.4% smaller than C1 to offset the
 replica's ramp shortfall, which was measured apart and removed in a
 five-cycle trial that was not kept, because it exposed the stages' excess
 phase at the ff corners and a polarity split that took a trim margin to 0
 (see `doc/failures/calibration-ramp-shortfall.rst` and
 `doc/failures/calibration-stage-excess-phase.rst`). Runs outside CI
-(mismatch, forced offsets and codes, the crossings of the ranges, a reset
-in each polarity's search, the drift after calibration, the noise at every
-corner, the comparator's noise, the uncalibrated spread and the records on
-the model) are in `doc/runs_outside_ci.rst`.
+(mismatch, also where the passives run against the process, forced offsets
+and codes, the crossings of the ranges, a reset in each polarity's search,
+the drift after calibration, the noise at every corner, the comparator's
+noise, the uncalibrated spread and the records on the model) are in
+`doc/runs_outside_ci.rst`.
 
 ## The model
 
@@ -180,7 +206,7 @@ to 98.5 to 101.5 kHz beside the specification's 94 to 106 kHz:
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| core f0 after the replica trim (kHz) | 94 to 106, and 98.5 to 101.5 | 99.41 | 99.98 | 98.92 | 99.43 | 99.37 |
+| core f0 after the replica trim (kHz) | 94 to 106, and 98.5 to 101.5 | 99.39 | 99.94 | 98.90 | 99.39 | 99.35 |
 
 | figure | value |
 |---|---|
@@ -194,7 +220,7 @@ to 98.5 to 101.5 kHz beside the specification's 94 to 106 kHz:
 These figures come from the extracted layout, in one run of `signoff run
 signoff/core.toml` by `bash .ci/run` in a clean clone of this revision.
 The core's f0 now lies within 0.7% of the whole circuit's at every corner
-(99.13 kHz against 99.41 at tt).
+(99.11 kHz against 99.39 at tt).
 
 ![bq_core layout](doc/figures/bq_core_layout.png)
 
@@ -219,7 +245,7 @@ yet, stands in `signoff/pending` with its reason.
 | SAR testbench | `benches/sar_tb.sv` around the loop model `benches/sar_loop.sv`, run by `bunting/benches/sar_tb.py` |
 | SAR flow | `flow/sar/config.mk`, `constraint.sdc` and `final_timing.tcl` around the stock OpenROAD flow, run by `bunting/benches/sar_flow.py` |
 | datasheet | `doc/datasheet.rst`, its figures by `bunting/datasheet.py` and its area estimate by `bunting/area.py` |
-| sign-off configurations | `signoff/biquad.toml` (the whole circuit) and `signoff/core.toml` (the drawn core), each including its locked limits |
+| sign-off configurations | `signoff/biquad.toml` (the whole circuit) and `signoff/core.toml` (the drawn core), each including its locked limits, and `signoff/passives.toml` (the whole circuit where the passives run against the process, with the project's own limits) |
 | runs outside CI | `offline/` (configurations and `offline.mk`), results in `doc/runs_outside_ci.rst` |
 | design review and failure notes | `doc/design_review.rst`, `doc/failures/` |
 
@@ -281,10 +307,11 @@ fresh clone with an empty HOME took 24 minutes 50 seconds.
 | `make layout-png` | redraws `doc/figures/bq_core_layout.png` from the GDS |
 | `make bench BENCH=cal_ac CORNER=tt` | runs one bench at one corner with nominal devices |
 | `make test` | runs the measurement and testbench tests |
-| `make signoff` | runs `signoff run` on `signoff/biquad.toml` and `signoff/core.toml` |
+| `make signoff` | runs `signoff run` on `signoff/biquad.toml`, `signoff/core.toml` and `signoff/passives.toml` |
 | `make check` | the tests, then the sign-off |
 | `make forced_code CODE=16 HALF=0 CORNER=tt` | holds the SAR pins at a code without calibrating and prints f0 and Q |
 | `make mismatch60` | calibrates 60 mismatch samples at tt and summarises f0 and the codes |
+| `make passives-mismatch` | calibrates 8 mismatch samples at each end of Q where the passives run against the process |
 | `make forced-offset` | calibrates with the replica's and the comparator's offsets forced to plus and minus 3 sigma at the ends of the trim range |
 | `make crossings` | runs each block's bench at the crossings of the specification's ranges |
 | `make cmp-noise` | measures the comparator's input-referred noise from an S-curve |
