@@ -19,7 +19,9 @@ denominator whose order rises until the fit holds both within 0.1% from
 fit's f0. A pole with a zero of both responses within 5% of it is passed
 over as a doublet, and every other pole must lie at least three times away
 from the pair. f0 is still read by the second-order fit at BP, and
-``cal_ac`` prints the pair's own f0 beside it (``f0_pair_khz``).
+``cal_ac`` prints the pair's own f0 beside it (``f0_pair_khz``). The Q
+figures of the notes written before this one come from the second-order
+fit.
 
 The first cut of this reading took the two slowest poles as the pair. On
 the planted fault that leaves X- open, the LP mirror's floating output

@@ -290,8 +290,10 @@ To run the tests and the sign-off on a machine that is set up:
 
     make check
 
-The two sign-offs take about 26 minutes on 8 cores, and `bash .ci/run` in a
-fresh clone with an empty HOME took 24 minutes 50 seconds.
+The three sign-offs take about 37 minutes on 8 cores (the whole circuit
+34, the core 1, the passives 3), and `bash .ci/run` in a fresh clone with
+an empty HOME took 37 minutes 49 seconds, over the 30 minutes that CI
+aims at.
 
 ## Make targets
 
