@@ -16,14 +16,15 @@ VOS_CMP := -$(VOS_CMP_MV)e-3,$(VOS_CMP_MV)e-3
 .PHONY: cmp-noise crossings crossings-blocks crossings-core mismatch60 passives-mismatch offset-sigmas forced-offset cal-reset drift
 
 # Run one signoff sim into $(OFFLINE)/NAME with its output beside the folder,
-# print the time it took, and fail as signoff sim did
-# $(call offline_sim,NAME,CONFIG,ARGUMENTS)
+# print the time it took, run REPORT if given, and fail as signoff sim did
+# $(call offline_sim,NAME,CONFIG,ARGUMENTS[,REPORT])
 define offline_sim
 	@mkdir -p $(OFFLINE)
 	@start=$$SECONDS; \
 	signoff sim $(2) $(3) --out $(OFFLINE)/$(1) 2>&1 | tee $(OFFLINE)/$(1).log; \
 	status=$${PIPESTATUS[0]}; \
 	echo "$(1): $$((SECONDS - start)) s"; \
+	$(if $(4),$(4) || status=1;) \
 	exit $$status
 endef
 
@@ -61,14 +62,7 @@ PASSIVES_SAMPLES ?= 8
 PASSIVES_ENDS := ss_rc_low_hv,ff_rc_high_lv
 
 passives-mismatch: all
-	@mkdir -p $(OFFLINE)
-	@start=$$SECONDS; \
-	signoff sim offline/passives_mismatch.toml cal_ac --corner $(PASSIVES_ENDS) --samples $(PASSIVES_SAMPLES) \
-	  -j $(OFFLINE_JOBS) --out $(OFFLINE)/passives_mismatch 2>&1 | tee $(OFFLINE)/passives_mismatch.log; \
-	status=$${PIPESTATUS[0]}; \
-	echo "passives_mismatch: $$((SECONDS - start)) s"; \
-	$(call offline_table,passives_mismatch) || status=1; \
-	exit $$status
+	$(call offline_sim,passives_mismatch,offline/passives_mismatch.toml,cal_ac --corner $(PASSIVES_ENDS) --samples $(PASSIVES_SAMPLES) -j $(OFFLINE_JOBS),$(call offline_table,passives_mismatch))
 
 # Reset in the middle of each polarity's search, against a calibration without it
 RESET_CORNER ?= tt
